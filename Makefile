@@ -1,0 +1,58 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := gabrine_ladder gabrine_comparator gabrine_srlatch gabrine_clock
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+COSIM := build/rtl/gabrine_encoder_cosim.vvp
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+# benches' post scripts call python3, which must be the project's environment
+RUN := env PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+
+.PHONY: all netlist rtl venv test signoff check demo clean
+
+all: netlist rtl
+
+rtl: $(COSIM)
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the subckt line is checked too
+build/netlist/%.spice: analog/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+	@! grep -qi 'symbol not found\|^\*\*\*\* *error' $@ || { echo "netlist of $* is broken"; rm -f $@; exit 1; }
+
+$(COSIM): rtl/gabrine_encoder_cosim.sv rtl/gabrine_encoder.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole; a failing one fails the target after the rest have run
+signoff: all venv
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		$(RUN) signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+# the converter at tt over the code-centre staircase, with its codes
+demo: all venv
+	$(RUN) signoff sim signoff/gabrine.toml adc_function --corner tt
+	$(RUN) python3 -m gabrine.post adc_function --codes build/signoff/gabrine.sim.adc_function/spec/adc_function/tt
+
+clean:
+	rm -rf build $(VENV)

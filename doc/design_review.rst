@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand arithmetic, with each finding shown by a concrete failing case. A second reading of the plan later added case W1. Every finding below is fixed in the plan or in the circuit, and each names the run that covers it. The CI runs named here are rows of ``signoff run signoff/gabrine.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 26 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - serious
+     - adc_powerdown at ff_hot with the pin clock at 100 MHz. The input stage, both synchroniser flip-flops and the clock gate's latch keep toggling, about 8 to 9 µA, so with 3 µA of leakage the row reads about 12 µA against 10 µA.
+     - pd blocks the pin clock at the clock block's first gate, sets both synchroniser flip-flops and clears the clock gate's latch asynchronously.
+     - Row pd_current at every corner (CI), with the clock running in adc_powerdown.
+   * - R2
+     - serious
+     - adc_function at tt, input at the centre of code 15. Fourteen slices draw their turn-on charge from vin through 200 Ω inside the first-stage integration, an error area of 28 to 60 mV·ns, and the upper transitions move by 20 to 100 mV.
+     - The first-stage precharge is released about 0.3 ns after the tails turn on, so the charge is drawn while fn and fp are still clamped. Slice benches load vin with fourteen more input gates.
+     - Rows function_tt and function (CI). adc_dynamic prints vin_error_mv_ns.
+   * - R3
+     - serious
+     - kickback at ff_hot, cap low, every tap-side device in triode at once. About 32 fC per slice into 2.4 pF is a 12.5 mV step on every tap together.
+     - One MIM capacitor per tap, sized to the charge its slice draws, about 67 pF in all.
+     - Row kickback at every corner (CI).
+   * - R4
+     - serious
+     - adc_wakeup at ss_hot with the power-down switch at the vrefl end. Every tap starts at vrefh, the slowest ladder mode (τ about 31 ns) is fully excited, and tap 7 needs about 71 ns to come within 50 mV.
+     - The switch is a transmission gate in series with unit 8, so in power-down the lower taps rest at vrefl and the upper ones at vrefh, and the slow mode is hardly excited.
+     - Rows wakeup, wakeup_span and first_valid_code at every corner (CI), with pd held 300 ns.
+   * - R5
+     - serious
+     - ss_hot, mid-scale input, pin clock stopped during power-down. The synchroniser never saw pd, the first edge after release is already gated, and valid rises on a conversion taken with the middle taps still 30 to 40 mV high.
+     - pd sets the synchroniser asynchronously, so the gated clock always restarts on the third pin edge after release. pd must be high at power-up.
+     - adc_wakeup stops the pin clock inside the power-down pulse (rows wakeup, wakeup_span, first_valid_code, CI).
+   * - R6
+     - serious
+     - offset_sigma at 1.45 V and ff_hot against decision_delay at 0.75 V and ss_cold. A plain clocked tail lets the pre-gain fall from about 10 to about 2 at the top tap, so a small control pair refers about 4 mV to the input, and a larger one stretches the delay to about 3.6 ns.
+     - The first-stage tail limits the spread of its current over the tap range, and each row is budgeted at its own worst end.
+     - Rows offset_sigma at vcm 1.45 V and decision_delay at ss_cold (CI).
+   * - R7
+     - minor
+     - offset_sigma with 30 samples. The kit scales the Vt mismatch of small devices by a geometry factor of 1.1 to 4.1, and a 30-sample sigma has a 13% standard error, so a true 4.4 mV fails the row about 13% of the time.
+     - The input pair is sized with the kit's whole mismatch formula for a true sigma of about 4 mV, and second-stage NMOS are at least 2 µm wide.
+     - Row offset_sigma (CI).
+   * - R8
+     - minor
+     - logic_flow at the slow corner with a 5% derate. Half a cycle from a falling-edge register to the code register leaves about 3.8 ns for the majority filter and the ones count, which need 2.9 to 6.8 ns.
+     - The thermometer code is captured on the falling edge and copied on the rising edge, and the filter and count get a whole cycle. Latency is two cycles.
+     - Row logic_setup_slack, once the flow is built (pending).
+   * - R9
+     - minor
+     - power and pd_current at any corner. The encoder runs as RTL in d_cosim, so the rows judge the analog blocks alone.
+     - The routed encoder will run on the kit's cell transistors in adc_dynamic and adc_powerdown.
+     - Pending row gabrine:logic_share until the flow is built.
+   * - R10
+     - minor
+     - A whole sign-off run on 8 cores. The plan already adds up to about 200 CPU-minutes, so a fault aimed at a long bench pushes the run past 35 minutes.
+     - Faults aim at short benches, the ramp length was set after a timed run, and long benches set a time limit.
+     - The CI log's time for the whole run.
+   * - W1
+     - serious
+     - adc_wakeup with vin = 1.325 V and a ladder four times slower than planned (τ 120 ns). In power-down every input between the two rest levels converts to code 7, so the row's 1.1 V input passes while tap 11 is still 0.1 V high, and the first valid code at 1.325 V is about 10 instead of 12.
+     - The ladder's capacitors are mirrored about mid-scale with a small excess on the lower half, which keeps the slowest mode out of the wake-up (24 ns at ss_hot, worst tap).
+     - Rows wakeup_span (vin 0.925 and 1.325 V) and first_valid_code (0.925, 1.1 and 1.325 V) at every corner (CI).

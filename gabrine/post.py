@@ -1,0 +1,170 @@
+"""Figures of the whole-converter benches, read from an ngspice run.
+
+Run after a deck as `python3 -m gabrine.post BENCH`, from the project root, with
+SIGNOFF_DIR naming the run folder and SIGNOFF_VDD and SIGNOFF_FCLK set.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import CODES
+from .measure import MeasureError, code_errors, ramp_linearity, sndr, wakeup_time
+from .spicelog import read_deck_params, read_tables
+
+# codes are read this far into the cycle after the edge that registers them
+READ_PHASE = 0.7
+LATENCY = 2
+
+
+class Run:
+    def __init__(self, bench, folder, vdd, fclk, root="."):
+        self.bench = bench
+        self.period = 1.0 / fclk
+        self.vdd = vdd
+        self.params = read_deck_params((Path(root) / "benches" / f"{bench}.spice").read_text())
+        log = Path(folder) / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"no ngspice log at {log}")
+        self.record = read_tables(log.read_text(errors="replace"))
+        for name in ("v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(valid)"):
+            if name not in self.record:
+                raise MeasureError(f"the log has no column {name}")
+
+    def param(self, name):
+        if name not in self.params:
+            raise MeasureError(f"deck {self.bench} sets no numeric .param {name}")
+        return self.params[name]
+
+    def edge(self, index):
+        return self.param("tclock0") + index * self.period
+
+    def bits_at(self, times):
+        """Codes and valid at the given times, from the nearest printed point."""
+        clock = self.record["time"]
+        places = np.searchsorted(clock, times)
+        places = np.clip(places, 1, clock.size - 1)
+        nearer = np.where(np.abs(clock[places - 1] - times) < np.abs(clock[places] - times), places - 1, places)
+        if np.any(np.abs(clock[nearer] - times) > 0.26 * self.period):
+            raise MeasureError("a code is read outside the printed record")
+        levels = []
+        for name in ("v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(valid)"):
+            values = self.record[name][nearer] / self.vdd
+            if np.any((values > 0.1) & (values < 0.9)):
+                raise MeasureError(f"{name} is between levels where it is read")
+            levels.append(values > 0.5)
+        codes = levels[0] * 1 + levels[1] * 2 + levels[2] * 4 + levels[3] * 8
+        return codes.astype(int), levels[4]
+
+    def conversions(self, first, last):
+        """Codes of the conversions sampled on pin edges first to last."""
+        edges = np.array([self.edge(n) for n in range(first, last + 1)])
+        reads = edges + (LATENCY + READ_PHASE) * self.period
+        codes, valid = self.bits_at(reads)
+        return edges, codes, valid
+
+    def edges_between(self, start, stop):
+        first = int(np.ceil((start - self.param("tclock0")) / self.period))
+        last = int(np.floor((stop - self.param("tclock0")) / self.period))
+        if last < first:
+            raise MeasureError(f"no clock edge between {start:g} and {stop:g}")
+        return first, last
+
+
+def function(run):
+    start, hold = run.param("tstart"), run.param("thold")
+    expected, observed, checked = [], [], 0
+    for level in range(CODES):
+        # two cycles for the source edge, the rest of the level is checked
+        begin = start + level * hold + 2 * run.period
+        first, last = run.edges_between(begin, start + (level + 1) * hold - 0.5 * run.period)
+        _, codes, valid = run.conversions(first, last)
+        # a conversion without valid counts as wrong
+        observed.extend(np.where(valid, codes, (level + 1) % CODES))
+        expected.extend([level] * codes.size)
+        checked += codes.size
+    return {"code_errors": code_errors(observed, expected), "checked_codes": checked}
+
+
+def ramp(run):
+    start, duration = run.param("tstart"), run.param("tramp")
+    first, last = run.edges_between(start, start + duration)
+    _, codes, valid = run.conversions(first, last)
+    if not valid.all():
+        raise MeasureError(f"{np.count_nonzero(~valid)} ramp conversions without valid")
+    result = ramp_linearity(codes)
+    return {
+        "dnl_lsb": result.worst_dnl,
+        "inl_lsb": result.worst_inl,
+        "missing_codes": len(result.missing),
+        "conversions": codes.size,
+    }
+
+
+def wakeup(run):
+    release = run.param("trelease")
+    first, last = run.edges_between(release - 2 * run.period, run.record["time"][-1] - (LATENCY + 1) * run.period)
+    edges, codes, valid = run.conversions(first, last)
+    reads = edges + (LATENCY + READ_PHASE) * run.period
+    # the code is on the pins from the registering edge on, not from the read
+    shown = reads - READ_PHASE * run.period
+    wake, first_error = wakeup_time(shown, codes, valid, release)
+    return {"wakeup_ns": wake * 1e9, "first_valid_error_lsb": first_error}
+
+
+def dynamic(run):
+    first, _ = run.edges_between(run.param("tsettle"), run.param("tsettle") + run.period)
+    samples = int(run.param("samples"))
+    cycles = int(run.param("cycles"))
+    _, codes, valid = run.conversions(first, first + samples - 1)
+    if not valid.all():
+        raise MeasureError("tone conversions without valid")
+    ratio, enob = sndr(codes, cycles)
+    return {"sndr_db": ratio, "enob": enob}
+
+
+BENCHES = {"adc_function": function, "adc_ramp": ramp, "adc_wakeup": wakeup, "adc_dynamic": dynamic}
+
+
+def show_codes(folder):
+    """Print each staircase level of an adc_function run with the codes read there."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    fclk = float(os.environ.get("SIGNOFF_FCLK", "100e6"))
+    run = Run("adc_function", folder, vdd, fclk)
+    start, hold = run.param("tstart"), run.param("thold")
+    print("level  vin (V)  codes (valid ones)")
+    for level in range(CODES):
+        first, last = run.edges_between(start + level * hold, start + (level + 1) * hold - 0.5 * run.period)
+        _, codes, valid = run.conversions(first, last)
+        shown = " ".join(str(code) if flag else "-" for code, flag in zip(codes, valid))
+        print(f"{level:5d}  {0.725 + 0.05 * level:7.3f}  {shown}")
+    return 0
+
+
+def main(argv):
+    if len(argv) == 3 and argv[:2] == ["adc_function", "--codes"]:
+        return show_codes(argv[2])
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m gabrine.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        fclk = float(os.environ["SIGNOFF_FCLK"])
+    except (KeyError, ValueError) as error:
+        print(f"post: SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_FCLK must be set ({error})", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](Run(argv[0], folder, vdd, fclk))
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"post: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
