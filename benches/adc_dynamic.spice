@@ -90,23 +90,24 @@ rin vin_src vin {rsource}
 .meas tran kick15 param='max(high15-static15, static15-low15)'
 .meas tran kickback_mv param='1e3*max(kick1, max(kick2, max(kick3, max(kick4, max(kick5, max(kick6, max(kick7, max(kick8, max(kick9, max(kick10, max(kick11, max(kick12, max(kick13, max(kick14, kick15))))))))))))))'
 
-* error area on vin after the precharge release at four edges, less the RC lag of the tone
-* interpolated from just before the edge to late in the cycle
+* error area on vin 1 to 2 ns after four pin edges, less the RC lag of the tone
+* interpolated from just before the edge to late in the cycle. The slices release
+* their precharge 0.55 ns (ff_hot) to 0.95 ns (ss) after the pin edge.
 .meas tran before1 find par('v(vin)-v(vin_src)') at={tsettle+11/fclk-0.2n}
 .meas tran after1 find par('v(vin)-v(vin_src)') at={tsettle+11/fclk+4.5n}
-.meas tran area1 integ par('v(vin)-v(vin_src)') from={tsettle+11/fclk+0.5n} to={tsettle+11/fclk+1.5n}
-.meas tran error1 param='abs(area1-(before1+(after1-before1)*1.2/4.7)*1n)'
+.meas tran area1 integ par('v(vin)-v(vin_src)') from={tsettle+11/fclk+1.0n} to={tsettle+11/fclk+2.0n}
+.meas tran error1 param='abs(area1-(before1+(after1-before1)*1.7/4.7)*1n)'
 .meas tran before2 find par('v(vin)-v(vin_src)') at={tsettle+12/fclk-0.2n}
 .meas tran after2 find par('v(vin)-v(vin_src)') at={tsettle+12/fclk+4.5n}
-.meas tran area2 integ par('v(vin)-v(vin_src)') from={tsettle+12/fclk+0.5n} to={tsettle+12/fclk+1.5n}
-.meas tran error2 param='abs(area2-(before2+(after2-before2)*1.2/4.7)*1n)'
+.meas tran area2 integ par('v(vin)-v(vin_src)') from={tsettle+12/fclk+1.0n} to={tsettle+12/fclk+2.0n}
+.meas tran error2 param='abs(area2-(before2+(after2-before2)*1.7/4.7)*1n)'
 .meas tran before3 find par('v(vin)-v(vin_src)') at={tsettle+13/fclk-0.2n}
 .meas tran after3 find par('v(vin)-v(vin_src)') at={tsettle+13/fclk+4.5n}
-.meas tran area3 integ par('v(vin)-v(vin_src)') from={tsettle+13/fclk+0.5n} to={tsettle+13/fclk+1.5n}
-.meas tran error3 param='abs(area3-(before3+(after3-before3)*1.2/4.7)*1n)'
+.meas tran area3 integ par('v(vin)-v(vin_src)') from={tsettle+13/fclk+1.0n} to={tsettle+13/fclk+2.0n}
+.meas tran error3 param='abs(area3-(before3+(after3-before3)*1.7/4.7)*1n)'
 .meas tran before4 find par('v(vin)-v(vin_src)') at={tsettle+14/fclk-0.2n}
 .meas tran after4 find par('v(vin)-v(vin_src)') at={tsettle+14/fclk+4.5n}
-.meas tran area4 integ par('v(vin)-v(vin_src)') from={tsettle+14/fclk+0.5n} to={tsettle+14/fclk+1.5n}
-.meas tran error4 param='abs(area4-(before4+(after4-before4)*1.2/4.7)*1n)'
+.meas tran area4 integ par('v(vin)-v(vin_src)') from={tsettle+14/fclk+1.0n} to={tsettle+14/fclk+2.0n}
+.meas tran error4 param='abs(area4-(before4+(after4-before4)*1.7/4.7)*1n)'
 .meas tran vin_error_mv_ns param='1e12*max(max(error1, error2), max(error3, error4))'
 .end

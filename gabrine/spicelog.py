@@ -35,6 +35,9 @@ def read_tables(text):
         header = _HEADER.match(line)
         if header:
             current = header.group(1).split()
+            # ngspice cuts long vector names to the column width, which can make two alike
+            if len(set(current)) != len(current):
+                raise LogError(f"print columns with the same name, probably cut short: {current}")
             for name in current:
                 columns.setdefault(name, {})
             continue

@@ -46,3 +46,9 @@ def test_deck_params_and_numbers():
     assert spice_number("2.5ns") == pytest.approx(2.5e-9)
     with pytest.raises(ValueError):
         spice_number("abc")
+
+
+def test_names_cut_to_the_same_column_fail():
+    text = (CASES / "print_tables.log").read_text().replace("v(b)            v(c)", "v(xcore.xslice8 v(xcore.xslice8")
+    with pytest.raises(LogError, match="same name"):
+        read_tables(text)

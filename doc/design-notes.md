@@ -1,0 +1,41 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and the fix that went in.
+
+## Ladder
+
+- **Power-down switch too weak.** A transmission gate of plain nfet_01v8 and pfet_01v8, 300 µm each, had 383 Ω on-resistance at ss_cold, because the NMOS sees only about 0.55 V of gate drive at 1.05 V and the PMOS is back-biased. The switch now uses four native nfet_03v3_nvt devices beside a pfet_01v8_lvt, 8.1 Ω at ss_cold and 11.7 Ω at ss_hot.
+- **Native device too wide for its model.** nfet_03v3_nvt is binned only up to W = 100 µm, so a single 240 µm device stopped ngspice with "could not find a valid modelname". The switch is split into four 80 µm devices.
+- **Wake-up too slow with plain grading.** Tap capacitors graded linearly from 2 to 6 pF, with tap 8 resting at vrefh in power-down, excited the slowest ladder mode and needed 44 to 52 ns at ss_hot to settle within 10 mV. The capacitors are now mirrored about mid-scale with 0.6 pF more on taps 1 to 7, and the worst tap settles in 24.1 ns at ss_hot.
+- **Low-Vt PMOS leaked in power-down.** At L = 0.35 µm the switch PMOS leaked 0.45 µA at ff, 85 C and 1.62 V, because its gate is only 0.12 V above its source. L = 0.5 µm brings it to 25 nA.
+- **Code 7 near its budget.** With three native devices the switch gave 15 Ω at ss, 85 C with res low, a step error of 0.049 LSB. A fourth device brought it to 11.7 Ω and 0.037 LSB. Unit 8 is shortened by the typical on-resistance, so code 7 is not widened at tt.
+
+## Clock block
+
+- **Bad model bins.** pfet_01v8 at W = 6 µm and nf = 3 gives a tenth of the expected current in ngspice, and pfet_01v8_hvt at W = 5.5 to 7 µm with nf = 2 stops ngspice at ff_hot (negative mobility). The trunk rose in 540 ps. The generator now accepts only width and finger pairs that were checked at all four corners, with at most two fingers.
+- **Leakage in power-down.** pfet_01v8 at L = 0.15 µm leaks about 48 nA per µm at ff_hot, so the held-off leaf drivers alone drew 9.8 µA. Every PMOS in the block is pfet_01v8_hvt, and the block draws 5.5 nA in power-down.
+- **Slow leaf edges.** The first cut had 210 ps edges at tt with a 2:1 PMOS to NMOS ratio and weak trunk drivers. A ratio near 3:1 and stronger drivers give 70 to 103 ps over the corners.
+- **clk to clkb skew.** With the clkb trunk delayed by a pass gate alone, clk and clkb were 32 ps apart at ss_cold. A weak cross-coupled inverter pair between the two trunks holds them within 9 ps for 28 µW.
+
+## Comparator and latch
+
+- **Pair drains clamped by standard-Vt switches.** The series switches held the pair's drains at vdd less a body-biased threshold, so at the 1.45 V tap and 1.62 V the pair sat in triode and the offset sigma reached 9 mV. The switches are low-Vt now.
+- **Standard-Vt pair too slow at the bottom tap.** nfet_01v8 pairs decided in 2.8 to 3.5 ns at the 0.75 V tap at the slow corners. The pair is nfet_01v8_lvt, 6/1 µm in three fingers.
+- **Low-Vt model bins.** nfet_01v8_lvt at W = 4 µm and nf = 2 fails ngspice's model check (negative Pclm) at ff with L = 0.15 µm and at every corner with L = 1 µm. Every low-Vt geometry in the cell was run at all four corners.
+- **Small switches dominated mismatch.** At 0.6 µm² the switches set most of the offset. They are 2 µm² now.
+- **Crowbar current in the second stage.** A 4/0.15 µm PMOS tail pushed a slice to about 80 µW. A 1.5/0.3 µm tail brings it to 53 to 58 µW at tt.
+- **Memory between cycles.** The pair's drains and the tail node floated in reset and carried the last decision forward. At ff and 1.62 V an input of 1.525 V against the 1.45 V tap was decided low right after a 0.675 V cycle. PMOS devices now reset both drains and the tail node while clk is low.
+- **Non-monotonic decisions near threshold.** With a weak 1/1 µm control pair the first stage resolved late, and the second stage's edge coupled back into fn and fp. A 0.5 mV staircase read 000011100011111. A low-Vt 2/0.5 µm control pair fixed it.
+- **State-dependent latch load.** A NOR latch loads outp and outn differently with the state it holds. Each input now goes through an identical inverter into a NAND latch.
+
+## Converter
+
+- **Codes one to three low over the staircase (R2 in practice).** The first whole-converter run at tt read every code from 1 LSB low at the bottom to 3 LSB low at the top, with the slice figures all in order. A fifteen-slice fixture with DC taps (vin 1.125 V through 200 Ω) showed why. The fifteen 6 µm² pairs pulled vin down by 150 mV at the tail's turn-on, and vin was still 40 mV low when the precharge released 0.25 ns later. The slices that decide early then drop their pair's drain into triode, which draws a second charge from vin, so vin sat 40 to 50 mV low through the whole integration. The single-slice benches see one fifteenth of this. The pair is now 3/0.5 µm (a quarter of the gate area) and the precharge release is about twice as late, which leaves vin 9 to 17 mV low during integration (0.775 to 1.425 V, tt), and the second-stage tail is 2/0.15 µm to win back the delay. The cost is offset, listed under signoff/pending.
+- **Sampling the inputs onto the pair's gates.** A transmission gate and a 200 fF MIM capacitor on each input, opened at the clock edge, kept vin clean but let the floating gates droop by 50 mV when the tail turned on. The decision took 3.45 ns at ss_hot and did not finish at ss_cold. Not used.
+- **Native switches for headroom at the top tap.** nfet_03v3_nvt series switches raised the offset sigma at 1.45 V and ss_hot to 6.4 mV (12 samples). Not used.
+
+## Benches
+
+- **Time reversal in d_cosim.** With `xtrtol=7` (trtol back to 7 for XSPICE devices) the converter benches ran about a third faster, but the Icarus shim then reported "time reversal" after rejected timepoints and ngspice flagged the runs as failed. The option is not used.
+- **Local runs without the sign-off command's ngspice settings.** Runs without `ngbehavior=hsa` read 2.16 ns instead of 2.32 ns for the decision delay at ss_hot, and a lower offset at 1.45 V. Checking decks now use the same .spiceinit.
+- **A small .tran step caps the time step.** A 20 ps print step also limited the internal step and cost 14 s for each offset run. The slice decks print at 100 ps with a 500 ps largest step.
