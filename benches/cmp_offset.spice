@@ -36,20 +36,20 @@ bstair vinsource 0 v={vcm - span + vstep*(floor((time - period/4)/period - settl
 rsource vinsource vin {rsource}
 
 * input gates of the other fourteen slices
-xload1 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload2 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload3 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload4 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload5 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload6 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload7 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload8 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload9 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload10 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload11 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload12 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload13 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xload14 vss vin vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xload1 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload2 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload3 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload4 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload5 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload6 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload7 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload8 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload9 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload10 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload11 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload12 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload13 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload14 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 xdut vin vref clk clkb q vdd vss gabrine_slice
 

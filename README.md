@@ -1,0 +1,51 @@
+# Gabrine
+
+Gabrine is a 4-bit, 100 MS/s flash ADC hard macro on SKY130 for the signal-strength and fast AGC path of a duty-cycled narrowband receiver. A res_high_po ladder sets fifteen taps 50 mV apart between vrefl (0.7 V) and vrefh (1.5 V). Fifteen modified double-tail comparators, each with an SR output latch, compare vin with the taps on every rising clock edge. A clock block gates the pin clock in power-down and restarts it cleanly, and a SystemVerilog encoder turns the thermometer code into a binary code with bubble correction and raises valid a fixed count of clocks after power-down is released.
+
+```
+ vrefh ──┬────────────────────────────────────────┐
+         │ gabrine_ladder: 16 x res_high_po,      │ tap1..tap15
+ vrefl ──┤ MIM per tap, pd switch in unit 8       │──────┐
+         └────────────────────────────────────────┘      │
+ vin ───────────────┬──► 15 x gabrine_slice ◄────────────┘
+                    │    (gabrine_comparator + gabrine_srlatch)
+ clk ──► gabrine_clock ── clk/clkb ──►│        therm[14:0]
+ pd ───► (pd-blocked input, synchroniser, ICG, tree)   │
+   │              └── clk_logic ──► gabrine_encoder ◄──┘ ──► code[3:0], valid
+   └──► ladder switch, encoder reset
+```
+
+The design is described in doc/datasheet.md. The plan's review findings and their coverage are in doc/design_review.rst, and the failures met on the way are in doc/design-notes.md.
+
+## Results
+
+Every figure below comes from the schematic with the estimated wire loads, run by `signoff run signoff/gabrine.toml` (the sign-off command below) at the corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). Nothing has been drawn or extracted yet. Rows marked pending are listed with their reason in signoff/pending, which CI prints.
+
+RESULTS_TABLE
+
+## Use
+
+The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, xschem, Icarus Verilog and the sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+On a fresh machine of this kind, each of these commands does all of its own set-up (a Python environment in .venv, the netlists and the encoder's simulation image under build/):
+
+| Command | What it does |
+|---|---|
+| `make demo` | Runs the whole converter on transistors at tt over a staircase of the sixteen code centres and prints the codes read at each level. |
+| `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`). |
+
+`signoff sim signoff/gabrine.toml BENCH --corner tt` runs one bench at one corner while designing.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
+| rtl/ | The encoder and its d_cosim wrapper |
+| benches/ | ngspice decks, one per bench |
+| gabrine/ | Python stimulus, measurements and the benches' post-processing |
+| tests/ | pytest known-answer tests, with cases/ and faults/ |
+| signoff/ | The sign-off configuration, the copy of the locked limits and the pending list |
+| doc/ | Datasheet, design review table and design notes |
+
+Python packages come from requirements.txt: numpy, scipy, pytest and matplotlib, all served as named.
