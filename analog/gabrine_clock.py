@@ -3,6 +3,8 @@
 
 import pathlib
 
+import schematic
+
 SLICES = 15
 OUTPUT = pathlib.Path(__file__).with_name("gabrine_clock.sch")
 
@@ -25,21 +27,12 @@ GEOMETRIES = {("n", 0.42, 1), ("n", 0.5, 1), ("n", 2, 1), ("n", 1.5, 2), ("n", 2
               ("p", 0.42, 1), ("p", 0.84, 1), ("p", 1.2, 1), ("p", 1.5, 1), ("p", 2, 1), ("p", 5, 2), ("p", 8, 2)}
 
 
-class Sheet:
+class Sheet(schematic.Sheet):
     def __init__(self):
-        self.lines = []
+        super().__init__()
         self.devices = 0
-        self.labels = 0
         self.x = 400
         self.y = 0
-
-    def text(self, words, x, y, size=0.2):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def label(self, net, x, y, flip=0):
-        self.labels += 1
-        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} "
-                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
 
     def column(self, title):
         self.x += 720

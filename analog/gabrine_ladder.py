@@ -4,6 +4,8 @@
 import math
 import pathlib
 
+import schematic
+
 TAPS = 15
 OUTPUT = pathlib.Path(__file__).with_name("gabrine_ladder.sch")
 
@@ -52,23 +54,14 @@ def plates(capacitance):
     return count, round(side, 2)
 
 
-class Sheet:
+class Sheet(schematic.Sheet):
     def __init__(self):
-        self.lines = []
-        self.labels = 0
+        super().__init__()
         self.counts = {}
 
     def name(self, prefix):
         self.counts[prefix] = self.counts.get(prefix, 0) + 1
         return f"{prefix}{self.counts[prefix]}"
-
-    def text(self, words, x, y, size=0.2):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def label(self, net, x, y, flip=0):
-        self.labels += 1
-        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} "
-                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
 
     def resistor(self, unit, top, bottom, length, x, y, reason):
         self.lines.append(

@@ -92,7 +92,7 @@ rin vin_src vin {rsource}
 
 * error area on vin 1 to 2 ns after four pin edges, less the RC lag of the tone
 * interpolated from just before the edge to late in the cycle. The slices release
-* their precharge 0.55 ns (ff_hot) to 0.95 ns (ss) after the pin edge.
+* their precharge 0.7 ns (ff_hot) to 1.3 ns (ss_hot) after the pin edge.
 .meas tran before1 find par('v(vin)-v(vin_src)') at={tsettle+11/fclk-0.2n}
 .meas tran after1 find par('v(vin)-v(vin_src)') at={tsettle+11/fclk+4.5n}
 .meas tran area1 integ par('v(vin)-v(vin_src)') from={tsettle+11/fclk+1.0n} to={tsettle+11/fclk+2.0n}

@@ -20,12 +20,12 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R2
      - serious
      - adc_function at tt, input at the centre of code 15. Fourteen slices draw their turn-on charge from vin through 200 Ω inside the first-stage integration, an error area of 28 to 60 mV·ns, and the upper transitions move by 20 to 100 mV.
-     - The first-stage precharge is released about 0.3 ns after the tails turn on, so the charge is drawn while fn and fp are still clamped. Slice benches load vin with fourteen more input gates.
+     - The first-stage precharge is released after the tails turn on, so the charge is drawn while fn and fp are still clamped. The first whole-converter run showed that this alone was not enough (codes 1 to 3 LSB low, see the design notes), so the release is now 0.37 to 0.69 ns late and the input pair is 3/0.5 µm. Slice benches load vin with fourteen more input gates.
      - Rows function_tt and function (CI). adc_dynamic prints vin_error_mv_ns.
    * - R3
      - serious
      - kickback at ff_hot, cap low, every tap-side device in triode at once. About 32 fC per slice into 2.4 pF is a 12.5 mV step on every tap together.
-     - One MIM capacitor per tap, sized to the charge its slice draws, about 67 pF in all.
+     - MIM capacitance on every tap, 3.3 to 5.6 pF and 67.5 pF in all, sized to the charge its slice draws.
      - Row kickback at every corner (CI).
    * - R4
      - serious
@@ -65,5 +65,5 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - W1
      - serious
      - adc_wakeup with vin = 1.325 V and a ladder four times slower than planned (τ 120 ns). In power-down every input between the two rest levels converts to code 7, so the row's 1.1 V input passes while tap 11 is still 0.1 V high, and the first valid code at 1.325 V is about 10 instead of 12.
-     - The ladder's capacitors are mirrored about mid-scale with a small excess on the lower half, which keeps the slowest mode out of the wake-up (24 ns at ss_hot, worst tap).
+     - The case held for the plan's row. Project rows now run adc_wakeup at 0.925 and 1.325 V with the same 100 ns limit, and at all three inputs require the first code with valid high to lie within 1 LSB of the settled code. The ladder's capacitors are mirrored about mid-scale with a small excess on the lower half, so the worst tap settles within 10 mV in 24 ns at ss_hot.
      - Rows wakeup_span (vin 0.925 and 1.325 V) and first_valid_code (0.925, 1.1 and 1.325 V) at every corner (CI).

@@ -39,15 +39,17 @@ class Linearity:
 
 
 def ramp_linearity(codes, minimum_per_code=8):
-    """Histogram DNL and INL of codes 1 to 14 from a slow ramp that overdrives both ends."""
+    """Histogram DNL and INL of codes 1 to 14 from a slow ramp that overdrives both ends.
+
+    An end code that never comes is a missing code. The code next to it then
+    takes its conversions and shows a large DNL.
+    """
     values = _codes(codes)
     counts = np.bincount(values, minlength=CODES)
     inner = counts[1:-1].astype(float)
     average = inner.mean()
     if average < minimum_per_code:
         raise MeasureError(f"{average:.1f} conversions per code is too few for a histogram (at least {minimum_per_code})")
-    if counts[0] == 0 or counts[-1] == 0:
-        raise MeasureError("the ramp must overdrive both ends of the range")
     dnl = inner / average - 1.0
     inl = np.cumsum(dnl) - dnl / 2
     missing = [code for code in range(CODES) if counts[code] == 0]

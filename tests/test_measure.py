@@ -64,11 +64,13 @@ def test_garbled_codes_fail(codes):
         ramp_linearity(codes)
 
 
-def test_ramp_that_misses_an_end_fails():
+def test_missing_top_code_moves_into_code_14():
     counts = [20] * 16
+    counts[14] = 40
     counts[15] = 0
-    with pytest.raises(MeasureError, match="both ends"):
-        ramp_linearity(ramp_codes(counts))
+    result = ramp_linearity(ramp_codes(counts))
+    assert result.missing == [15]
+    assert result.dnl[13] == pytest.approx(40 / (300 / 14) - 1)
 
 
 def test_too_short_ramp_fails():

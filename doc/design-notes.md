@@ -31,6 +31,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 ## Converter
 
 - **Codes one to three low over the staircase (R2 in practice).** The first whole-converter run at tt read every code from 1 LSB low at the bottom to 3 LSB low at the top, with the slice figures all in order. A fifteen-slice fixture with DC taps (vin 1.125 V through 200 Ω) showed why. The fifteen 6 µm² pairs pulled vin down by 150 mV at the tail's turn-on, and vin was still 40 mV low when the precharge released 0.25 ns later. The slices that decide early then drop their pair's drain into triode, which draws a second charge from vin, so vin sat 40 to 50 mV low through the whole integration. The single-slice benches see one fifteenth of this. The pair is now 3/0.5 µm (a quarter of the gate area) and the precharge release is about twice as late, which leaves vin 9 to 17 mV low during integration (0.775 to 1.425 V, tt), and the second-stage tail is 2/0.15 µm to win back the delay. The cost is offset, listed under signoff/pending.
+- **Top codes one low at ss_cold (open).** With the smaller pair every corner converts the staircase but ss_cold, where codes 12 to 15 read one low and one mismatch sample never reaches code 15. At 1.62 V and -40 C the top slices still see vin 15 to 20 mV low during integration, and the pair at the 1.45 V tap has little drain headroom, so the decision leans towards the tap. A standard-Vt pair of the same area fixed code 12 but stretched the decision at the 0.75 V tap to 3.6 ns (ss_hot) and 4.9 ns (ss_cold). The row stays in signoff/pending.
 - **Sampling the inputs onto the pair's gates.** A transmission gate and a 200 fF MIM capacitor on each input, opened at the clock edge, kept vin clean but let the floating gates droop by 50 mV when the tail turned on. The decision took 3.45 ns at ss_hot and did not finish at ss_cold. Not used.
 - **Native switches for headroom at the top tap.** nfet_03v3_nvt series switches raised the offset sigma at 1.45 V and ss_hot to 6.4 mV (12 samples). Not used.
 
