@@ -14,9 +14,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .measure import MeasureError, ramp_linearity  # noqa: E402
-from .post import LATENCY, Run  # noqa: E402
+from .post import Run, ramp_codes, wakeup_record  # noqa: E402
 
+# supply and clock of the corners in signoff/gabrine.limits.toml
 CORNERS = {"tt": 1.8, "ss_hot": 1.62, "ss_cold": 1.62, "ff_hot": 1.98}
+FCLK = 100e6
 
 
 def ramp_dnl(runs, output):
@@ -26,10 +28,7 @@ def ramp_dnl(runs, output):
         folder = runs / "adc_ramp" / f"{corner}_sample_1"
         if not (folder / "run.log").is_file():
             continue
-        run = Run("adc_ramp", folder, vdd, 100e6)
-        first, last = run.edges_between(run.param("tstart"), run.param("tstart") + run.param("tramp"))
-        _, codes, _ = run.conversions(first, last)
-        result = ramp_linearity(codes)
+        result = ramp_linearity(ramp_codes(Run("adc_ramp", folder, vdd, FCLK)))
         axis.plot(np.arange(1, 15), result.dnl, marker="o", label=corner)
         drawn += 1
     if not drawn:
@@ -51,11 +50,9 @@ def wakeup(runs, output):
         folder = runs / "adc_wakeup" / f"ss_hot_vin_{vin}"
         if not (folder / "run.log").is_file():
             continue
-        run = Run("adc_wakeup", folder, CORNERS["ss_hot"], 100e6)
-        release = run.param("trelease")
-        first, last = run.edges_between(release - 3 * run.period, run.record["time"][-1] - 3 * run.period)
-        edges, codes, valid = run.conversions(first, last)
-        shown = (edges + LATENCY * run.period - release) * 1e9
+        run = Run("adc_wakeup", folder, CORNERS["ss_hot"], FCLK)
+        shown, codes, valid = wakeup_record(run)
+        shown = (shown - run.param("trelease")) * 1e9
         line, = axis.step(shown, codes, where="post", label=f"vin {vin} V")
         axis.plot(shown[valid], codes[valid], "o", markersize=3, color=line.get_color())
         drawn += 1

@@ -13,6 +13,7 @@ import numpy as np
 from . import CODES
 from .measure import MeasureError, code_errors, ramp_linearity, sndr, wakeup_time
 from .spicelog import read_deck_params, read_tables
+from .stimulus import code_centre
 
 # codes are read this far into the cycle after the edge that registers them
 READ_PHASE = 0.7
@@ -73,27 +74,37 @@ class Run:
         return first, last
 
 
-def function(run):
+def staircase(run, settle):
+    """Level, codes and valid of each staircase level, skipping settle cycles after its edge."""
     start, hold = run.param("tstart"), run.param("thold")
-    expected, observed, checked = [], [], 0
     for level in range(CODES):
-        # two cycles for the source edge, the rest of the level is checked
-        begin = start + level * hold + 2 * run.period
+        begin = start + level * hold + settle * run.period
         first, last = run.edges_between(begin, start + (level + 1) * hold - 0.5 * run.period)
         _, codes, valid = run.conversions(first, last)
+        yield level, codes, valid
+
+
+def function(run):
+    expected, observed = [], []
+    # two cycles for the source edge, the rest of the level is checked
+    for level, codes, valid in staircase(run, settle=2):
         # a conversion without valid counts as wrong
         observed.extend(np.where(valid, codes, (level + 1) % CODES))
         expected.extend([level] * codes.size)
-        checked += codes.size
-    return {"code_errors": code_errors(observed, expected), "checked_codes": checked}
+    return {"code_errors": code_errors(observed, expected), "checked_codes": len(expected)}
 
 
-def ramp(run):
-    start, duration = run.param("tstart"), run.param("tramp")
-    first, last = run.edges_between(start, start + duration)
+def ramp_codes(run):
+    start = run.param("tstart")
+    first, last = run.edges_between(start, start + run.param("tramp"))
     _, codes, valid = run.conversions(first, last)
     if not valid.all():
         raise MeasureError(f"{np.count_nonzero(~valid)} ramp conversions without valid")
+    return codes
+
+
+def ramp(run):
+    codes = ramp_codes(run)
     result = ramp_linearity(codes)
     return {
         "dnl_lsb": result.worst_dnl,
@@ -103,14 +114,17 @@ def ramp(run):
     }
 
 
-def wakeup(run):
+def wakeup_record(run):
+    """Times at which each conversion's code reaches the pins, with the codes and valid."""
     release = run.param("trelease")
     first, last = run.edges_between(release - 2 * run.period, run.record["time"][-1] - (LATENCY + 1) * run.period)
     edges, codes, valid = run.conversions(first, last)
-    reads = edges + (LATENCY + READ_PHASE) * run.period
-    # the code is on the pins from the registering edge on, not from the read
-    shown = reads - READ_PHASE * run.period
-    wake, first_error = wakeup_time(shown, codes, valid, release)
+    return edges + LATENCY * run.period, codes, valid
+
+
+def wakeup(run):
+    shown, codes, valid = wakeup_record(run)
+    wake, first_error = wakeup_time(shown, codes, valid, run.param("trelease"))
     return {"wakeup_ns": wake * 1e9, "first_valid_error_lsb": first_error}
 
 
@@ -133,13 +147,10 @@ def show_codes(folder):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     fclk = float(os.environ.get("SIGNOFF_FCLK", "100e6"))
     run = Run("adc_function", folder, vdd, fclk)
-    start, hold = run.param("tstart"), run.param("thold")
     print("level  vin (V)  codes (valid ones)")
-    for level in range(CODES):
-        first, last = run.edges_between(start + level * hold, start + (level + 1) * hold - 0.5 * run.period)
-        _, codes, valid = run.conversions(first, last)
+    for level, codes, valid in staircase(run, settle=0):
         shown = " ".join(str(code) if flag else "-" for code, flag in zip(codes, valid))
-        print(f"{level:5d}  {0.725 + 0.05 * level:7.3f}  {shown}")
+        print(f"{level:5d}  {code_centre(level):7.3f}  {shown}")
     return 0
 
 
