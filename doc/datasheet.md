@@ -26,6 +26,8 @@ Each comparator samples vin on the rising edge of its clock leaf, which follows 
 | Pin clock to comparator clock | 0.34 to 0.58 ns |
 | Slice-to-slice clock skew | 0 ps in the schematic (one trunk net) |
 
+The clock-leaf delays and skew come from the clock block's own testbench (plain ngspice at the four corners, leaves loaded with 28 fF and 18 fF, no mismatch). The precharge release times come from the cmp_delay fixture at the four corners with the internal clkd node probed. The ladder settling time comes from the ladder's own testbench (pd held 300 ns, every tap loaded with 23 fF). None of these checking runs is part of CI. The converter rows that cover the same behaviour (decision_delay, wakeup, first_valid_code) are run in CI.
+
 ## Power-down and wake-up
 
 While pd is high the ladder switch in series with unit 8 is open, so taps 1 to 7 rest at vrefl and taps 8 to 15 at vrefh and no reference current flows. The pin clock is blocked at the clock block's first gate, both synchroniser flip-flops are set, the clock gate's latch is cleared, and the encoder's code and valid are cleared. The comparators sit in reset with clk low and clkb high. Nothing toggles, whether the pin clock runs or not.
