@@ -1,4 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := gabrine_ladder gabrine_comparator gabrine_srlatch gabrine_clock
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
@@ -8,9 +9,9 @@ PYTHON := $(VENV)/bin/python
 # benches' post scripts call python3, which must be the project's environment
 RUN := env PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist rtl venv test signoff check demo clean
+.PHONY: all netlist rtl layout venv test signoff check demo clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 rtl: $(COSIM)
 
@@ -23,6 +24,17 @@ build/netlist/%.spice: analog/%.sch
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
 	@! grep -qi 'symbol not found\|^\*\*\*\* *error' $@ || { echo "netlist of $* is broken"; rm -f $@; exit 1; }
+
+layout: build/layout/gabrine_slice.gds
+
+# magic reports a script error on its log and still exits 0, so the GDS is removed first and checked after
+build/layout/gabrine_slice.gds: layout/gabrine_slice.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gabrine_slice.tcl \
+		< /dev/null > magic.log 2>&1
+	@! grep -q '^Error' build/layout/magic.log || { cat build/layout/magic.log; rm -f $@; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no layout"; exit 1; }
 
 $(COSIM): rtl/gabrine_encoder_cosim.sv rtl/gabrine_encoder.sv
 	@mkdir -p build/rtl
