@@ -1,81 +1,152 @@
 # magic -dnull -noconsole -rcfile sky130A.magicrc layout/gabrine_slice.tcl, run in the output folder
 
-# device sizes (um): width per finger, length
-set pair_w 1.5;        set pair_l 0.5
-set switch_w 4;      set switch_l 0.5
-set control_w 2;     set control_l 0.5
-set precharge_w 2;   set precharge_l 0.35
-set reset_w 1;       set reset_l 0.35
-set tail_w 2;        set tail_l 1
-set tailreset_w 1;   set tailreset_l 0.35
-set delayn_w 0.42;   set delayn_l 2
-set delayp_w 0.84;   set delayp_l 0.3
-set bufn_w 1;        set bufn_l 0.15
-set bufp_w 2;        set bufp_l 0.15
-set stage2_w 2;      set stage2_l 0.15
-set latchinn_w 0.5;  set latchinp_w 1
-set latchn_w 1;      set latchp_w 1
-set logic_l 0.15
+# device sizes (um): width of one finger, length; split devices list their fingers apart
+array set size {
+    pair          {6 0.5}
+    dummy         {6 0.5}
+    kick_clk      {1.5 0.5}
+    kick_clkd     {0.5 0.5}
+    kick_fn       {6 0.5}
+    kick_outp     {4 0.5}
+    switch        {4 0.5}
+    tail          {1 1}
+    tail_cut      {2 0.15}
+    precharge     {3 0.35}
+    drain_reset   {3 0.35}
+    control       {2 0.5}
+    delay_n1      {0.42 2}
+    delay_p1      {0.84 0.3}
+    delay_n2      {1 0.15}
+    delay_p2      {3 0.15}
+    boost_p       {3 0.15}
+    boost_plvt    {0.55 0.35}
+    boost_reset   {0.42 0.15}
+    boost_pull    {0.7 0.15}
+    tail2         {1 0.15}
+    stage2_p      {2 0.15}
+    stage2_n      {2 0.15}
+    stage2_reset  {1 0.15}
+    nor_p         {1 0.15}
+    nor_n         {0.42 0.15}
+    fn_inv_p      {2 0.15}
+    fn_inv_n      {1 0.15}
+    outp_inv_p    {1 0.15}
+    outp_inv_n    {0.42 0.15}
+    outp_buf_p    {2 0.15}
+    outp_buf_n    {1 0.15}
+    latch_in_p    {2 0.15}
+    latch_in_n    {1 0.15}
+    nand_p        {2 0.15}
+    nand_n        {2 0.15}
+}
 
-# placement rows, bottom to top: {well {model w l drain gate source} ...}
-# a device with drain, gate and source on vss is a dummy, and {tap} is a well or substrate tie
-set rows [subst {
-    {n
+# placement rows, bottom to top: {well gates {model size drain gate source} ...}
+# gates face the channel above (up) or below (down), sources and drains the other one;
+# a device with drain, gate and source on vss is a dummy, {tap} is a well or substrate tie,
+# and {axis} marks the row's line of symmetry where its ends differ
+set rows {
+    {n down
         {tap}
-        {nlvt $pair_w $pair_l vss vss vss}
-        {nlvt $pair_w $pair_l xn vin tail}
-        {nlvt $pair_w $pair_l xp vref tail}
-        {nlvt $pair_w $pair_l xp vref tail}
-        {nlvt $pair_w $pair_l xn vin tail}
-        {nlvt $pair_w $pair_l vss vss vss}
-        {tap}
-    }
-    {n
-        {tap}
-        {n $latchn_w $logic_l stackq qb vss}
-        {n $latchn_w $logic_l q sb stackq}
-        {n $latchinn_w $logic_l sb outp vss}
-        {n $stage2_w $logic_l outp fn vss}
-        {n $stage2_w $logic_l outp outn vss}
-        {n $tail_w $tail_l tail clk vss}
-        {nlvt $switch_w $switch_l fn fp xn}
-        {nlvt $switch_w $switch_l fp fn xp}
-        {n $delayn_w $delayn_l clki clk vss}
-        {n $stage2_w $logic_l outn outp vss}
-        {n $stage2_w $logic_l outn fp vss}
-        {n $latchinn_w $logic_l rb outn vss}
-        {n $latchn_w $logic_l qb rb stackqb}
-        {n $latchn_w $logic_l stackqb q vss}
-        {n $bufn_w $bufn_l clkd clki vss}
+        {nlvt kick_clkd clkd vin clkd}
+        {nlvt kick_clk clk vin clk}
+        {nlvt kick_outp pbuf vin pbuf}
+        {nlvt kick_fn fnb vin fnb}
+        {nlvt dummy vss vss vss}
+        {nlvt pair xn vin tail}
+        {nlvt pair xp vref tail}
+        {nlvt pair xp vref tail}
+        {nlvt pair xn vin tail}
+        {nlvt dummy vss vss vss}
+        {nlvt kick_fn fnb vin fnb}
+        {nlvt kick_outp pbuf vin pbuf}
+        {nlvt kick_clk clk vin clk}
+        {nlvt kick_clkd clkd vin clkd}
         {tap}
     }
-    {p
+    {n up
         {tap}
-        {p $latchp_w $logic_l q qb vdd}
-        {p $latchp_w $logic_l q sb vdd}
-        {p $latchinp_w $logic_l sb outp vdd}
-        {p $reset_w $reset_l xn clkd vdd}
-        {p $precharge_w $precharge_l fn clkd vdd}
-        {plvt $control_w $control_l fn fp vdd}
-        {plvt $control_w $control_l fp fn vdd}
-        {p $precharge_w $precharge_l fp clkd vdd}
-        {p $reset_w $reset_l xp clkd vdd}
-        {p $latchinp_w $logic_l rb outn vdd}
-        {p $latchp_w $logic_l qb rb vdd}
-        {p $latchp_w $logic_l qb q vdd}
+        {n delay_n1 clki clk vss}
+        {n boost_pull clki tg vss}
+        {n boost_reset tg clkb vss}
+        {n delay_n2 clkd clki vss}
+        {n outp_inv_n pb outp vss}
+        {n fn_inv_n fnb fn vss}
+        {n nor_n cut outp vss}
+        {n stage2_reset outp fn vss}
+        {n stage2_n outp outn vss}
+        {nlvt switch fn fp xn}
+        {n tail tailc clk vss}
+        {n tail_cut tail cut tailc}
+        {axis}
+        {n tail_cut tail cut tailc}
+        {n tail tailc clk vss}
+        {nlvt switch fp fn xp}
+        {n stage2_n outn outp vss}
+        {n stage2_reset outn fp vss}
+        {n nor_n cut outn vss}
+        {n fn_inv_n fpb fp vss}
+        {n outp_inv_n nb outn vss}
+        {n outp_buf_n pbuf pb vss}
         {tap}
     }
-    {p
+    {p up
         {tap}
-        {p $tailreset_w $tailreset_l tail clk vdd}
-        {p $delayp_w $delayp_l clki clk vdd}
-        {p $stage2_w $logic_l outp outn tail2}
-        {p $stage2_w $logic_l tail2 clkb vdd}
-        {p $stage2_w $logic_l outn outp tail2}
-        {p $bufp_w $bufp_l clkd clki vdd}
+        {p drain_reset xn clkd vdd}
+        {p drain_reset xn clkd vdd}
+        {p precharge fn clkd vdd}
+        {p precharge fn clkd vdd}
+        {plvt control fn fp vdd}
+        {plvt control fp fn vdd}
+        {p precharge fp clkd vdd}
+        {p precharge fp clkd vdd}
+        {p drain_reset xp clkd vdd}
+        {p drain_reset xp clkd vdd}
         {tap}
     }
-}]
+    {p down
+        {tap}
+        {p delay_p1 clki clk vdd}
+        {p boost_p tg vref clk}
+        {plvt boost_plvt tg vref clk}
+        {p delay_p2 clkd clki vdd}
+        {p outp_inv_p pb outp vdd}
+        {p fn_inv_p fnb fn vdd}
+        {p nor_p nor_mid outp vdd}
+        {p stage2_p outp outn tail2}
+        {p tail2 tail2 clkb vdd}
+        {axis}
+        {p tail2 tail2 clkb vdd}
+        {p stage2_p outn outp tail2}
+        {p nor_p cut outn nor_mid}
+        {p fn_inv_p fpb fp vdd}
+        {p outp_inv_p nb outn vdd}
+        {p outp_buf_p pbuf pb vdd}
+        {tap}
+    }
+    {p up
+        {tap}
+        {p latch_in_p sb outp vdd}
+        {p nand_p q sb vdd}
+        {p nand_p q qb vdd}
+        {p nand_p qb q vdd}
+        {p nand_p qb rb vdd}
+        {p latch_in_p rb outn vdd}
+        {tap}
+    }
+    {n down
+        {tap}
+        {n latch_in_n sb outp vss}
+        {n nand_n q sb stackq}
+        {n nand_n stackq qb vss}
+        {n nand_n stackqb q vss}
+        {n nand_n qb rb stackqb}
+        {n latch_in_n rb outn vss}
+        {tap}
+    }
+}
+
+# nets routed as mirror images of each other about x = 0
+set mirrored {fn fp xn xp outp outn fnb fpb pb nb sb rb q qb stackq stackqb}
 
 set ports {vin vref clk clkb q vdd vss}
 
@@ -83,15 +154,15 @@ set ports {vin vref clk clkb q vdd vss}
 units internal
 snap internal
 proc units {microns} { return [expr {int(round($microns * 200))}] }
-set device_gap [units 0.7]
+set device_gap [units 0.55]
 set tap_width [units 0.6]
 set tap_height [units 1.5]
-set track_pitch [units 0.7]
-set track_width [units 0.3]
+set track_pitch [units 0.6]
+set track_width [units 0.26]
 set jumper_width [units 0.17]
-set spine_pitch [units 0.9]
-set spine_width [units 0.42]
-set channel_margin [units 0.6]
+set spine_pitch [units 0.8]
+set spine_width [units 0.34]
+set channel_margin [units 0.35]
 
 proc paint_rect {layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
@@ -112,7 +183,7 @@ proc via1_at {x y} {
 
 proc via2_at {x y} {
     paint_centered metal2 $x $y [units 0.45] [units 0.28]
-    paint_centered metal3 $x $y [units 0.42] [units 0.42]
+    paint_centered metal3 $x $y [units 0.34] [units 0.34]
     paint_centered via2 $x $y [units 0.28] [units 0.28]
 }
 
@@ -133,22 +204,23 @@ proc read_rects {file} {
     return $rects
 }
 
-proc device_cell {model w l} {
+proc device_cell {model w l facing} {
     global device_geometry
     set full [dict get {n nfet_01v8 nlvt nfet_01v8_lvt p pfet_01v8 plvt pfet_01v8_lvt} $model]
-    set name [string map {. p} "gabrine_slice_${model}_${w}_${l}"]
+    set name [string map {. p} "gabrine_slice_${model}_${w}_${l}_$facing"]
     if {[info exists device_geometry($name)]} { return $name }
 
     load $name -silent
     box values 0 0 0 0
     set parameters [sky130::sky130_fd_pr__${full}_defaults]
-    foreach {key value} [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0] {
+    set top [expr {$facing eq "up"}]
+    foreach {key value} [list w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}]] {
         dict set parameters $key $value
     }
     sky130::sky130_fd_pr__${full}_draw $parameters
     save $name
 
-    # gate: the m1 contact over poly; source and drain: the two diffusion contact stripes
+    # gate: the metal1 contact over poly; source and drain: the two diffusion contact stripes
     set gate {}
     set stripes {}
     set xmin 1e9; set xmax -1e9; set ymin 1e9; set ymax -1e9
@@ -168,9 +240,9 @@ proc device_cell {model w l} {
             if {$olayer eq "polycont" && $ox0 < $x1 && $ox1 > $x0 && $oy0 < $y1 && $oy1 > $y0} { set on_poly 1 }
         }
         if {$on_poly} {
-            set gate [list [expr {($x0 + $x1) / 2}] $y1]
+            set gate [list [expr {($x0 + $x1) / 2}] $y0 $y1]
         } else {
-            lappend stripes [list [expr {($x0 + $x1) / 2}] $y0]
+            lappend stripes [list [expr {($x0 + $x1) / 2}] $y0 $y1]
         }
     }
     set stripes [lsort -integer -index 0 $stripes]
@@ -184,114 +256,182 @@ proc tap_cell {well} {
     set name "gabrine_slice_tap_$well"
     if {[info exists device_geometry($name)]} { return $name }
     load $name -silent
-    set hw [expr {$tap_width / 2}]
     if {$well eq "n"} {
         set diff psd; set contact psc
     } else {
         set diff nsd; set contact nsc
     }
+    set top [expr {$tap_height - [units 0.12]}]
     paint_rect $diff -[units 0.265] 0 [units 0.265] $tap_height
-    paint_rect $contact -[units 0.085] [units 0.12] [units 0.085] [expr {$tap_height - [units 0.12]}]
+    paint_rect $contact -[units 0.085] [units 0.12] [units 0.085] $top
     paint_rect locali -[units 0.085] [units 0.04] [units 0.085] [expr {$tap_height - [units 0.04]}]
-    paint_rect viali -[units 0.085] [units 0.12] [units 0.085] [expr {$tap_height - [units 0.12]}]
+    paint_rect viali -[units 0.085] [units 0.12] [units 0.085] $top
     paint_rect metal1 -[units 0.115] [units 0.05] [units 0.115] [expr {$tap_height - [units 0.05]}]
     save $name
-    set device_geometry($name) [list -[units 0.265] 0 [units 0.265] $tap_height {} [list 0 [units 0.12]] {}]
+    set stripe [list 0 [units 0.12] $top]
+    set device_geometry($name) [list -[units 0.265] 0 [units 0.265] $tap_height {} $stripe $stripe]
     return $name
 }
 
 # build every cell before the top cell is opened
 set placed {}
 foreach row $rows {
-    set well [lindex $row 0]
+    lassign $row well facing
     set cells {}
-    foreach device [lrange $row 1 end] {
-        if {[lindex $device 0] eq "tap"} {
+    foreach device [lrange $row 2 end] {
+        if {[lindex $device 0] eq "axis"} {
+            lappend cells axis
+        } elseif {[lindex $device 0] eq "tap"} {
             lappend cells [list [tap_cell $well] tap]
         } else {
-            lassign $device model w l drain gate source
-            lappend cells [list [device_cell $model $w $l] $device]
+            lassign $device model class
+            lassign $size($class) w l
+            lappend cells [list [device_cell $model $w $l $facing] $device]
         }
     }
-    lappend placed [list $well $cells]
+    lappend placed [list $well $facing $cells]
 }
 
-# rows: devices packed left to right and centred on x = 0, source and drain stripes on one baseline
+# rows: devices packed left to right and centred on x = 0, the stripe ends that face the
+# source and drain channel on one baseline; devices right of centre are used mirrored
+# (drain on the left stripe), so that mirrored nets see mirrored contacts
 set row_count [llength $placed]
 set terminals {}
 set row_shapes {}
 set row_index 0
 foreach row $placed {
-    lassign $row well cells
+    lassign $row well facing cells
+    set edge_index [expr {$facing eq "up" ? 1 : 2}]
     set width [expr {-$device_gap}]
     set below 0
     set above 0
+    set axis ""
     foreach cell $cells {
+        if {$cell eq "axis"} {
+            set axis [expr {$width + $device_gap / 2}]
+            continue
+        }
         lassign $device_geometry([lindex $cell 0]) x0 y0 x1 y1 gate left right
         incr width [expr {$x1 - $x0 + $device_gap}]
-        set base [lindex $left 1]
-        set below [expr {max($below, $base - $y0)}]
-        set above [expr {max($above, $y1 - $base)}]
+        set edge [lindex $left $edge_index]
+        set below [expr {max($below, $edge - $y0)}]
+        set above [expr {max($above, $y1 - $edge)}]
     }
-    set x [expr {-$width / 2}]
+    if {$facing eq "up"} {
+        set gate_part [expr {$row_index + 1}].lo
+        set diffusion_part $row_index.hi
+    } else {
+        set gate_part $row_index.hi
+        set diffusion_part [expr {$row_index + 1}].lo
+    }
+    set shift [expr {$axis eq "" ? $width / 2 : $axis}]
+    set x [expr {-$shift}]
     set instances {}
     foreach cell $cells {
+        if {$cell eq "axis"} { continue }
         lassign $cell name device
         lassign $device_geometry($name) x0 y0 x1 y1 gate left right
+        set edge [lindex $left $edge_index]
         set origin_x [expr {$x - $x0}]
-        lappend instances [list $name $origin_x [expr {-[lindex $left 1]}]]
+        lappend instances [list $name $origin_x [expr {-$edge}]]
         if {$device eq "tap"} {
             set net [expr {$well eq "n" ? "vss" : "vdd"}]
-            lappend terminals [list $net $row_index.sd [expr {$origin_x + [lindex $left 0]}] 0]
+            lappend terminals [list $net $diffusion_part [expr {$origin_x + [lindex $left 0]}] 0]
         } else {
-            lassign $device model w l drain gate_net source
-            lappend terminals [list $gate_net [expr {$row_index + 1}].gate \
-                [expr {$origin_x + [lindex $gate 0]}] [expr {[lindex $gate 1] - [lindex $left 1]}]]
-            lappend terminals [list $source $row_index.sd [expr {$origin_x + [lindex $left 0]}] 0]
-            lappend terminals [list $drain $row_index.sd [expr {$origin_x + [lindex $right 0]}] 0]
+            lassign $device model class drain gate_net source
+            if {$origin_x > 0} { lassign [list $source $drain] drain source }
+            set gate_y [lindex $gate [expr {$facing eq "up" ? 2 : 1}]]
+            lappend terminals [list $gate_net $gate_part [expr {$origin_x + [lindex $gate 0]}] [expr {$gate_y - $edge}]]
+            lappend terminals [list $source $diffusion_part [expr {$origin_x + [lindex $left 0]}] 0]
+            lappend terminals [list $drain $diffusion_part [expr {$origin_x + [lindex $right 0]}] 0]
         }
         set x [expr {$x + $x1 - $x0 + $device_gap}]
     }
-    lappend row_shapes [list $well $width $below $above $instances]
+    lappend row_shapes [list $well [expr {-$shift}] [expr {$width - $shift}] $below $above $instances]
     incr row_index
 }
 
-# channel i lies below row i: gates of row i-1 in its lower part, sources and drains of row i in its upper part
+# channel i lies below row i: its lower part takes terminals facing up from row i-1, its upper part those facing down from row i
 foreach terminal $terminals {
     lassign $terminal net part x
     dict lappend net_parts $net $part
     dict lappend net_xs $net $x
 }
 
-# a net that reaches two channel parts gets a metal3 spine near its middle
+# a net that reaches two channel parts gets a metal3 spine near its middle, a mirrored net the mirror image
+proc spine_free {spines x low high} {
+    foreach {other spine} $spines {
+        lassign $spine ox olow ohigh
+        if {abs($ox - $x) < $::spine_pitch && $olow <= $high && $ohigh >= $low} { return 0 }
+    }
+    return 1
+}
+
+array set partner {}
+foreach {a b} $mirrored { set partner($a) $b; set partner($b) $a }
+
+# the spine goes where it lengthens the net's tracks least
+proc spine_cost {net x} {
+    set cost 0
+    foreach {part xs} [dict get $::part_xs $net] {
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        incr cost [expr {max(0, $low - $x) + max(0, $x - $high)}]
+    }
+    return $cost
+}
+
+set part_xs {}
+foreach terminal $terminals {
+    lassign $terminal net part x
+    set xs [expr {[dict exists $part_xs $net $part] ? [dict get $part_xs $net $part] : {}}]
+    dict set part_xs $net $part [concat $xs $x]
+}
+
 set spines {}
 foreach net [lsort [dict keys $net_parts]] {
+    if {[dict exists $spines $net]} { continue }
     set parts [lsort -unique [dict get $net_parts $net]]
     if {[llength $parts] < 2} { continue }
     set channels [lmap part $parts { lindex [split $part .] 0 }]
     set low [tcl::mathfunc::min {*}$channels]
     set high [tcl::mathfunc::max {*}$channels]
     set xs [dict get $net_xs $net]
-    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-    set centre [expr {round(double($centre) / $spine_pitch) * $spine_pitch}]
-    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10 11 -11 12 -12} {
-        set candidate [expr {$centre + $step * $spine_pitch}]
-        set free 1
-        foreach {other spine} $spines {
-            lassign $spine ox olow ohigh
-            if {$ox == $candidate && $olow <= $high && $ohigh >= $low} { set free 0 }
-        }
-        if {$free} { break }
+    set first [expr {int(floor(double([tcl::mathfunc::min {*}$xs]) / $spine_pitch)) - 2}]
+    set last [expr {int(ceil(double([tcl::mathfunc::max {*}$xs]) / $spine_pitch)) + 2}]
+    set candidates {}
+    for {set step $first} {$step <= $last} {incr step} {
+        set x [expr {$step * $spine_pitch}]
+        lappend candidates [list $x [spine_cost $net $x]]
+    }
+    set mate [expr {[info exists partner($net)] ? $partner($net) : ""}]
+    set candidate ""
+    foreach entry [lsort -integer -index 1 $candidates] {
+        set x [lindex $entry 0]
+        if {![spine_free $spines $x $low $high]} { continue }
+        if {$mate ne "" && ($x == 0 || ![spine_free $spines [expr {-$x}] $low $high])} { continue }
+        set candidate $x
+        break
     }
     dict set spines $net [list $candidate $low $high]
+    if {$mate ne ""} { dict set spines $mate [list [expr {-$candidate}] $low $high] }
 }
 
-# tracks: each net once per channel part, packed by left edge
-set gap [units 1.0]
+# tracks: each net once per channel part, packed by left edge, a mirrored pair on one track where it fits
+set gap [units 0.65]
+
+proc slot_free {occupied slot start end} {
+    foreach interval [lindex $occupied $slot] {
+        lassign $interval a b
+        if {$start < $b + $::gap && $end + $::gap > $a} { return 0 }
+    }
+    return 1
+}
+
 set tracks {}
 set track_counts {}
 for {set channel 0} {$channel <= $row_count} {incr channel} {
-    foreach kind {gate sd} {
+    foreach kind {lo hi} {
         set part $channel.$kind
         set spans {}
         foreach net [dict keys $net_parts] {
@@ -301,17 +441,41 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
                 if {[lindex $terminal 0] eq $net && [lindex $terminal 1] eq $part} { lappend xs [lindex $terminal 2] }
             }
             if {[dict exists $spines $net]} { lappend xs [lindex [dict get $spines $net] 0] }
-            lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
-        set ends {}
-        foreach span [lsort -integer -index 1 $spans] {
-            lassign $span net start end
-            set slot 0
-            while {$slot < [llength $ends] && [lindex $ends $slot] + $gap > $start} { incr slot }
-            if {$slot == [llength $ends]} { lappend ends $end } else { lset ends $slot $end }
-            dict set tracks $part,$net [list $slot $start $end]
+        set occupied {}
+        set order [lsort -command {apply {{a b} {
+            upvar spans spans
+            expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}
+        }}} [dict keys $spans]]
+        foreach net $order {
+            if {[dict exists $tracks $part,$net]} { continue }
+            set group [list $net]
+            if {[info exists partner($net)] && [dict exists $spans $partner($net)]} { lappend group $partner($net) }
+            for {set slot 0} {1} {incr slot} {
+                while {[llength $occupied] <= $slot + 1} { lappend occupied {} }
+                set fits 1
+                set trial $occupied
+                set slots {}
+                foreach member $group {
+                    lassign [dict get $spans $member] start end
+                    set at $slot
+                    if {![slot_free $trial $at $start $end]} { incr at }
+                    if {$at > $slot && [llength $group] == 1 || ![slot_free $trial $at $start $end]} { set fits 0; break }
+                    lset trial $at [concat [lindex $trial $at] [list [list $start $end]]]
+                    lappend slots $at
+                }
+                if {$fits} { break }
+            }
+            set occupied $trial
+            foreach member $group at $slots {
+                lassign [dict get $spans $member] start end
+                dict set tracks $part,$member [list $at $start $end]
+            }
         }
-        dict set track_counts $part [llength $ends]
+        set count 0
+        foreach intervals $occupied { if {[llength $intervals]} { incr count } }
+        dict set track_counts $part $count
     }
 }
 
@@ -320,21 +484,21 @@ set y 0
 set row_bases {}
 set track_y {}
 for {set channel 0} {$channel <= $row_count} {incr channel} {
-    set lower [dict get $track_counts $channel.gate]
-    set upper [dict get $track_counts $channel.sd]
+    set lower [dict get $track_counts $channel.lo]
+    set upper [dict get $track_counts $channel.hi]
     incr y $channel_margin
     dict for {key track} $tracks {
         lassign [split $key ,] part net
         lassign $track slot
-        if {$part eq "$channel.gate"} {
+        if {$part eq "$channel.lo"} {
             dict set track_y $key [expr {$y + $slot * $track_pitch}]
-        } elseif {$part eq "$channel.sd"} {
+        } elseif {$part eq "$channel.hi"} {
             dict set track_y $key [expr {$y + ($lower + $upper - 1 - $slot) * $track_pitch}]
         }
     }
     set y [expr {$y + ($lower + $upper - 1) * $track_pitch + $channel_margin}]
     if {$channel < $row_count} {
-        lassign [lindex $row_shapes $channel] well width below above
+        lassign [lindex $row_shapes $channel] well left right below above
         lappend row_bases [expr {$y + $below}]
         set y [expr {$y + $below + $above}]
     }
@@ -345,36 +509,34 @@ load gabrine_slice -silent
 # devices and ties
 set row_index 0
 foreach shape $row_shapes {
-    lassign $shape well width below above instances
+    lassign $shape well left right below above instances
     set base [lindex $row_bases $row_index]
-    set index 0
     foreach instance $instances {
         lassign $instance name x offset
         set origin_y [expr {$base + $offset}]
         box values $x $origin_y $x $origin_y
         getcell $name child 0 0
-        identify "row${row_index}_$index"
-        incr index
     }
     if {$well eq "p"} {
-        paint_rect nwell [expr {-$width / 2 - [units 0.5]}] [expr {$base - $below - [units 0.5]}] \
-            [expr {$width / 2 + [units 0.5]}] [expr {$base + $above + [units 0.5]}]
+        paint_rect nwell [expr {$left - [units 0.5]}] [expr {$base - $below - [units 0.5]}] \
+            [expr {$right + [units 0.5]}] [expr {$base + $above + [units 0.5]}]
     }
     incr row_index
 }
 
 # jumpers in metal1 from each contact to its track
+set reach [units 0.1]
+set hw [expr {$jumper_width / 2}]
 foreach terminal $terminals {
     lassign $terminal net part x offset
-    lassign [split $part .] channel kind
+    lassign [split $part .] channel side
     set track [dict get $track_y $part,$net]
-    set hw [expr {$jumper_width / 2}]
-    if {$kind eq "sd"} {
+    if {$side eq "hi"} {
         set contact [expr {[lindex $row_bases $channel] + $offset}]
-        paint_rect metal1 [expr {$x - $hw}] $track [expr {$x + $hw}] [expr {$contact + [units 0.1]}]
+        paint_rect metal1 [expr {$x - $hw}] $track [expr {$x + $hw}] [expr {$contact + $reach}]
     } else {
         set contact [expr {[lindex $row_bases [expr {$channel - 1}]] + $offset}]
-        paint_rect metal1 [expr {$x - $hw}] [expr {$contact - [units 0.1]}] [expr {$x + $hw}] $track
+        paint_rect metal1 [expr {$x - $hw}] [expr {$contact - $reach}] [expr {$x + $hw}] $track
     }
     via1_at $x $track
 }
@@ -385,7 +547,7 @@ dict for {key track} $tracks {
     lassign [split $key ,] part net
     lassign $track slot start end
     set ty [dict get $track_y $key]
-    paint_rect metal2 [expr {$start - [units 0.25]}] [expr {$ty - $half_track}] [expr {$end + [units 0.25]}] [expr {$ty + $half_track}]
+    paint_rect metal2 [expr {$start - [units 0.23]}] [expr {$ty - $half_track}] [expr {$end + [units 0.23]}] [expr {$ty + $half_track}]
     if {[dict exists $spines $net]} { via2_at [lindex [dict get $spines $net] 0] $ty }
 }
 dict for {net spine} $spines {
@@ -414,10 +576,15 @@ foreach net $ports {
     }
 }
 
+if {[info exists ::env(SLICE_DEBUG)]} {
+    dict for {key track} $tracks {
+        lassign $track slot start end
+        puts "TRACK $key slot $slot length [expr {($end - $start) / 200.0}]"
+    }
+    dict for {net spine} $spines { puts "SPINE $net $spine" }
+}
 select top cell
 expand
-set size [box size]
-puts "slice size (internal units): $size"
 save gabrine_slice
 gds write gabrine_slice
 quit -noprompt
