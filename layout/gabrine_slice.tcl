@@ -67,13 +67,6 @@ set rows {
         {tap}
         {n delay_n1 clki clk vss}
         {n boost_pull clki tg vss}
-        {n boost_reset tg clkb vss}
-        {n delay_n2 clkd clki vss}
-        {n outp_inv_n pb outp vss}
-        {n fn_inv_n fnb fn vss}
-        {n nor_n cut outp vss}
-        {n stage2_reset outp fn vss}
-        {n stage2_n outp outn vss}
         {nlvt switch fn fp xn}
         {n tail tailc clk vss}
         {n tail_cut tail cut tailc}
@@ -81,34 +74,34 @@ set rows {
         {n tail_cut tail cut tailc}
         {n tail tailc clk vss}
         {nlvt switch fp fn xp}
-        {n stage2_n outn outp vss}
-        {n stage2_reset outn fp vss}
-        {n nor_n cut outn vss}
-        {n fn_inv_n fpb fp vss}
-        {n outp_inv_n nb outn vss}
-        {n outp_buf_n pbuf pb vss}
+        {n boost_reset tg clkb vss}
+        {n delay_n2 clkd clki vss}
         {tap}
     }
     {p up
         {tap}
+        {p delay_p1 clki clk vdd}
+        {p boost_p tg vref clk}
         {p drain_reset xn clkd vdd}
         {p drain_reset xn clkd vdd}
         {p precharge fn clkd vdd}
         {p precharge fn clkd vdd}
         {plvt control fn fp vdd}
+        {axis}
         {plvt control fp fn vdd}
         {p precharge fp clkd vdd}
         {p precharge fp clkd vdd}
         {p drain_reset xp clkd vdd}
         {p drain_reset xp clkd vdd}
+        {plvt boost_plvt tg vref clk}
+        {p delay_p2 clkd clki vdd}
         {tap}
     }
     {p down
         {tap}
-        {p delay_p1 clki clk vdd}
-        {p boost_p tg vref clk}
-        {plvt boost_plvt tg vref clk}
-        {p delay_p2 clkd clki vdd}
+        {p latch_in_p sb outp vdd}
+        {p nand_p q sb vdd}
+        {p nand_p q qb vdd}
         {p outp_inv_p pb outp vdd}
         {p fn_inv_p fnb fn vdd}
         {p nor_p nor_mid outp vdd}
@@ -120,17 +113,10 @@ set rows {
         {p nor_p cut outn nor_mid}
         {p fn_inv_p fpb fp vdd}
         {p outp_inv_p nb outn vdd}
-        {p outp_buf_p pbuf pb vdd}
-        {tap}
-    }
-    {p up
-        {tap}
-        {p latch_in_p sb outp vdd}
-        {p nand_p q sb vdd}
-        {p nand_p q qb vdd}
         {p nand_p qb q vdd}
         {p nand_p qb rb vdd}
         {p latch_in_p rb outn vdd}
+        {p outp_buf_p pbuf pb vdd}
         {tap}
     }
     {n down
@@ -138,9 +124,21 @@ set rows {
         {n latch_in_n sb outp vss}
         {n nand_n q sb stackq}
         {n nand_n stackq qb vss}
+        {n outp_inv_n pb outp vss}
+        {n fn_inv_n fnb fn vss}
+        {n nor_n cut outp vss}
+        {n stage2_reset outp fn vss}
+        {n stage2_n outp outn vss}
+        {axis}
+        {n stage2_n outn outp vss}
+        {n stage2_reset outn fp vss}
+        {n nor_n cut outn vss}
+        {n fn_inv_n fpb fp vss}
+        {n outp_inv_n nb outn vss}
         {n nand_n stackqb q vss}
         {n nand_n qb rb stackqb}
         {n latch_in_n rb outn vss}
+        {n outp_buf_n pbuf pb vss}
         {tap}
     }
 }
