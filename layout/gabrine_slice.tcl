@@ -155,12 +155,12 @@ proc units {microns} { return [expr {int(round($microns * 200))}] }
 set device_gap [units 0.55]
 set tap_width [units 0.6]
 set tap_height [units 1.5]
-set track_pitch [units 0.6]
+set track_pitch [units 0.5]
 set track_width [units 0.26]
 set jumper_width [units 0.17]
 set spine_pitch [units 0.8]
 set spine_width [units 0.34]
-set channel_margin [units 0.35]
+set channel_margin [units 0.3]
 
 proc paint_rect {layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
