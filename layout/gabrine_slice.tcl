@@ -574,13 +574,6 @@ foreach net $ports {
     }
 }
 
-if {[info exists ::env(SLICE_DEBUG)]} {
-    dict for {key track} $tracks {
-        lassign $track slot start end
-        puts "TRACK $key slot $slot length [expr {($end - $start) / 200.0}]"
-    }
-    dict for {net spine} $spines { puts "SPINE $net $spine" }
-}
 select top cell
 expand
 save gabrine_slice

@@ -45,13 +45,14 @@ The transistor-level converter also reads 23.7 dB SNDR (3.6 ENOB) from 64 cohere
 
 ## Use
 
-The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, xschem, Icarus Verilog and the sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, xschem, Icarus Verilog, Magic, Netgen, KLayout and the sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 On a fresh machine of this kind, each of these commands does all of its own set-up (a Python environment in .venv, the netlists and the encoder's simulation image under build/):
 
 | Command | What it does |
 |---|---|
 | `make demo` | Runs the whole converter on transistors at tt over a staircase of the sixteen code centres and prints the codes read at each level. |
+| `make layout` | Draws the comparator slice in Magic from layout/gabrine_slice.tcl into build/layout/gabrine_slice.gds (part of `make all`). |
 | `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`). |
 
 `signoff sim signoff/gabrine.toml BENCH --corner tt` runs one bench at one corner while designing.
@@ -62,10 +63,11 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
 | rtl/ | The encoder and its d_cosim wrapper |
+| layout/ | The Magic script that draws gabrine_slice |
 | benches/ | ngspice decks, one per bench |
 | gabrine/ | Python stimulus, measurements and the benches' post-processing |
 | tests/ | pytest known-answer tests, with cases/ and faults/ |
-| signoff/ | The sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | Datasheet, design review table and design notes |
+| signoff/ | The sign-off configurations (the converter, and the drawn slice of kind analog), the copy of the locked limits and the pending list |
+| doc/ | Datasheet, design review table, design notes, the slice's layout plot and the script that draws it |
 
 Python packages come from requirements.txt: numpy, scipy, pytest and matplotlib, all served as named.

@@ -28,6 +28,13 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Non-monotonic decisions near threshold.** With a weak 1/1 µm control pair the first stage resolved late, and the second stage's edge coupled back into fn and fp. A 0.5 mV staircase read 000011100011111. A low-Vt 2/0.5 µm control pair fixed it.
 - **State-dependent latch load.** A NOR latch loads outp and outn differently with the state it holds. Each input now goes through an identical inverter into a NAND latch.
 
+## Slice layout
+
+- **Wiring doubles the decision delay.** The drawn slice decides in 3.92 ns at ss_hot and 4.31 ns at ss_cold (cmp_delay, 5 mV at the 0.75 V tap), against 2.05 and 2.08 ns on the schematic. Magic extracts 211 fF of wiring in all, 16 to 18 fF on fn and fp, 10 to 12 fF on the pair drains and 12 to 13 fF on outp and outn. With every wiring capacitor of the extracted netlist scaled by 0, 0.25 and 0.5 the slice decides in 2.24, 2.64 and 3.02 ns at ss_hot, and removing the wiring of one net group at a time shows no single culprit (fn and fp 0.6 ns, pair drains 0.45 ns, tg, outp and outn, clki and the compensation drivers 0.2 to 0.3 ns each). About half of the wiring sits in the generated devices themselves (contact stripes in metal1 and local interconnect), so even ideal routing leaves the slice near 3 ns. Tighter track pitch, finger splits and row reordering moved the delay by less than 0.1 ns. Not fixed: the comparator needs about 1.5 ns of margin on the schematic to meet the limit once drawn.
+- **Asymmetric routing.** In the first routing (on the first-cut comparator) the tracks of fn and fp were packed independently and a latch node ran beside fn only, with 2.25 fF from qb to fn against 0.5 fF to fp, and 2.1 fF from clk to outp against 0.7 fF to outn. At 5 mV overdrive and ss_hot the output never fell. The same happened later when the whole delay chain sat on one side of the rows. Mirrored nets now share one track where their spans allow, their spines are mirrored about the pair's centre line, devices right of the centre use their left stripe as drain, and the delay chain is split over both row ends. Both polarities are decided since.
+- **Notches between via pads.** A 0.3 µm metal3 spine under 0.42 µm via2 pads left 0.18 µm notches between pads on adjacent tracks (met3.2). Spines and pads are both 0.34 µm wide now. A 0.14 µm metal2 track under 0.26 µm via1 pads gave the same fault in metal2 (met2.2), so tracks are 0.26 µm wide.
+- **Tap cell in the wrong units.** The tie cells were painted before the script set internal units, so Magic read the coordinates as lambda and drew them twice the size over their neighbours (534 errors). The script sets `units internal` and `snap internal` before it paints anything.
+
 ## Converter
 
 - **Codes one to three low over the staircase (R2 in practice).** The first whole-converter run at tt read every code from 1 LSB low at the bottom to 3 LSB low at the top, with the slice figures all in order. A fifteen-slice fixture with DC taps (vin 1.125 V through 200 Ω) showed why. The fifteen 6 µm² pairs pulled vin down by 150 mV at the tail's turn-on, and vin was still 40 mV low when the precharge released 0.25 ns later. The slices that decide early then drop their pair's drain into triode, which draws a second charge from vin, so vin sat 40 to 50 mV low through the whole integration. The single-slice benches see one fifteenth of this. The pair is now 3/0.5 µm (a quarter of the gate area) and the precharge release is about twice as late, which leaves vin 9 to 17 mV low during integration (0.775 to 1.425 V, tt), and the second-stage tail is 2/0.15 µm to win back the delay. The cost is offset, listed under signoff/pending.
