@@ -153,7 +153,6 @@ units internal
 snap internal
 proc units {microns} { return [expr {int(round($microns * 200))}] }
 set device_gap [units 0.55]
-set tap_width [units 0.6]
 set tap_height [units 1.5]
 set track_pitch [units 0.5]
 set track_width [units 0.26]
@@ -250,7 +249,7 @@ proc device_cell {model w l facing} {
 
 # substrate or well tie: a contact column in its own cell
 proc tap_cell {well} {
-    global device_geometry tap_width tap_height
+    global device_geometry tap_height
     set name "gabrine_slice_tap_$well"
     if {[info exists device_geometry($name)]} { return $name }
     load $name -silent
@@ -458,8 +457,8 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
                 foreach member $group {
                     lassign [dict get $spans $member] start end
                     set at $slot
-                    if {![slot_free $trial $at $start $end]} { incr at }
-                    if {$at > $slot && [llength $group] == 1 || ![slot_free $trial $at $start $end]} { set fits 0; break }
+                    if {![slot_free $trial $at $start $end] && [llength $group] == 2} { incr at }
+                    if {![slot_free $trial $at $start $end]} { set fits 0; break }
                     lset trial $at [concat [lindex $trial $at] [list [list $start $end]]]
                     lappend slots $at
                 }
