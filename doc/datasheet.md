@@ -73,10 +73,10 @@ One slice (gabrine_comparator with its gabrine_srlatch) is drawn in Magic by lay
 | Extracted wiring capacitance, all nets (C only) | 211 fF |
 | DRC (Magic full rules and the PDK's KLayout deck) | 0 errors |
 | LVS (Magic extraction, Netgen) | match, the two end dummies dropped as shorted |
-| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.92 ns at ss_hot, 4.31 ns at ss_cold |
-| Decision delay, same bench, schematic | 2.05 ns at ss_hot, 2.08 ns at ss_cold |
+| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.83 ns at ss_hot, 4.17 ns at ss_cold |
+| Decision delay, same bench, schematic | 2.03 ns at ss_hot, 2.10 ns at ss_cold |
 
-The figures come from `signoff run signoff/gabrine_slice.toml` (drc, lvs, pex and the decision_delay row) and from `signoff sim signoff/gabrine.toml cmp_delay --corner ss_hot` and `--corner ss_cold`, each with and without `--schematic`. The extracted slice misses the 2.5 ns limit, which stands in signoff/pending. The plot is made by `$PYTHON_EXE doc/slice_plot.py` after `make layout`.
+The figures come from `signoff run signoff/gabrine_slice.toml` (drc, lvs, pex and the decision_delay row) and from `signoff sim signoff/gabrine.toml cmp_delay --corner ss_hot` and `--corner ss_cold`, each with and without `--schematic`, on the cmp_delay bench with fourteen clocked neighbours. Every slice of that bench is the extracted one in the extracted runs. The extracted slice misses the 2.5 ns limit, which stands in signoff/pending. The plot is made by `$PYTHON_EXE doc/slice_plot.py` after `make layout`.
 
 ![The drawn slice, with the input pair in the bottom row and the second stage and latch in the top two rows](gabrine_slice.png)
 
