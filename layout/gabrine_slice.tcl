@@ -211,13 +211,14 @@ proc device_cell {model w l facing} {
     box values 0 0 0 0
     set parameters [sky130::sky130_fd_pr__${full}_defaults]
     set top [expr {$facing eq "up"}]
-    foreach {key value} [list w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}]] {
+    foreach {key value} [list w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}] viasrc 0 viadrn 0] {
         dict set parameters $key $value
     }
     sky130::sky130_fd_pr__${full}_draw $parameters
     save $name
 
-    # gate: the metal1 contact over poly; source and drain: the two diffusion contact stripes
+    # gate: the metal1 contact over poly; source and drain: the two diffusion contact stripes, left
+    # in local interconnect alone, because full-length metal1 on them doubles their coupling
     set gate {}
     set stripes {}
     set xmin 1e9; set xmax -1e9; set ymin 1e9; set ymax -1e9
@@ -230,15 +231,9 @@ proc device_cell {model w l facing} {
     }
     foreach rect $rects {
         lassign $rect layer x0 y0 x1 y1
-        if {$layer ne "viali"} { continue }
-        set on_poly 0
-        foreach other $rects {
-            lassign $other olayer ox0 oy0 ox1 oy1
-            if {$olayer eq "polycont" && $ox0 < $x1 && $ox1 > $x0 && $oy0 < $y1 && $oy1 > $y0} { set on_poly 1 }
-        }
-        if {$on_poly} {
+        if {$layer eq "viali"} {
             set gate [list [expr {($x0 + $x1) / 2}] $y0 $y1]
-        } else {
+        } elseif {$layer in {ndiffc pdiffc}} {
             lappend stripes [list [expr {($x0 + $x1) / 2}] $y0 $y1]
         }
     }
@@ -333,14 +328,14 @@ foreach row $placed {
         lappend instances [list $name $origin_x [expr {-$edge}]]
         if {$device eq "tap"} {
             set net [expr {$well eq "n" ? "vss" : "vdd"}]
-            lappend terminals [list $net $diffusion_part [expr {$origin_x + [lindex $left 0]}] 0]
+            lappend terminals [list $net $diffusion_part [expr {$origin_x + [lindex $left 0]}] 0 tap]
         } else {
             lassign $device model class drain gate_net source
             if {$origin_x > 0} { lassign [list $source $drain] drain source }
             set gate_y [lindex $gate [expr {$facing eq "up" ? 2 : 1}]]
-            lappend terminals [list $gate_net $gate_part [expr {$origin_x + [lindex $gate 0]}] [expr {$gate_y - $edge}]]
-            lappend terminals [list $source $diffusion_part [expr {$origin_x + [lindex $left 0]}] 0]
-            lappend terminals [list $drain $diffusion_part [expr {$origin_x + [lindex $right 0]}] 0]
+            lappend terminals [list $gate_net $gate_part [expr {$origin_x + [lindex $gate 0]}] [expr {$gate_y - $edge}] gate]
+            lappend terminals [list $source $diffusion_part [expr {$origin_x + [lindex $left 0]}] 0 diffusion]
+            lappend terminals [list $drain $diffusion_part [expr {$origin_x + [lindex $right 0]}] 0 diffusion]
         }
         set x [expr {$x + $x1 - $x0 + $device_gap}]
     }
@@ -521,19 +516,27 @@ foreach shape $row_shapes {
     incr row_index
 }
 
-# jumpers in metal1 from each contact to its track
+# jumpers in metal1 from each contact to its track, through a via at the end of each diffusion stripe
 set reach [units 0.1]
+set cut [units 0.17]
 set hw [expr {$jumper_width / 2}]
 foreach terminal $terminals {
-    lassign $terminal net part x offset
+    lassign $terminal net part x offset kind
     lassign [split $part .] channel side
     set track [dict get $track_y $part,$net]
     if {$side eq "hi"} {
         set contact [expr {[lindex $row_bases $channel] + $offset}]
         paint_rect metal1 [expr {$x - $hw}] $track [expr {$x + $hw}] [expr {$contact + $reach}]
+        set inner [expr {$contact + $cut}]
     } else {
         set contact [expr {[lindex $row_bases [expr {$channel - 1}]] + $offset}]
         paint_rect metal1 [expr {$x - $hw}] [expr {$contact - $reach}] [expr {$x + $hw}] $track
+        set inner [expr {$contact - $cut}]
+    }
+    if {$kind eq "diffusion"} {
+        paint_rect viali [expr {$x - $cut / 2}] [expr {min($contact, $inner)}] [expr {$x + $cut / 2}] [expr {max($contact, $inner)}]
+        paint_rect metal1 [expr {$x - [units 0.115]}] [expr {min($contact, $inner) - [units 0.06]}] \
+            [expr {$x + [units 0.115]}] [expr {max($contact, $inner) + [units 0.06]}]
     }
     via1_at $x $track
 }
