@@ -64,16 +64,16 @@ Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz ton
 
 The macro has not been drawn. The floorplan estimate is about 0.05 mm²: the slices in one column at a 20 µm pitch, the ladder beside them and about 34,000 µm² of MIM capacitance on the taps (67.5 pF in all).
 
-One slice (gabrine_comparator with its gabrine_srlatch) is drawn in Magic by layout/gabrine_slice.tcl. Its devices come from the PDK's device generators in five rows: the input pair, the first stage's NMOS devices, its PMOS devices, then the second stage's PMOS and NMOS devices with the latch and the inverters beside them. The input pair is a common-centroid ABBA array of 6/0.5 µm fingers with a gate-tied dummy at each end, and the charge-compensation devices on vin sit outside the dummies, in the same order on both sides. Wiring runs in metal2 tracks in the channels between rows and metal3 spines between channels, and the nets of each differential pair (fn and fp, the pair drains, outp and outn, the latch nodes) are routed as mirror images about the pair's centre line.
+One slice (gabrine_comparator with its gabrine_srlatch) is drawn in Magic by layout/gabrine_slice.tcl. Its devices come from the PDK's device generators in five rows: the input pair, the first stage's NMOS devices, its PMOS devices, then the second stage's PMOS and NMOS devices with the latch and the inverters beside them. The input pair is a common-centroid ABBA array of 6/0.5 µm fingers with a gate-tied dummy at each end, and the charge-compensation devices on vin sit outside the dummies, in the same order on both sides. The contact stripes of the devices are left in local interconnect, and wiring runs from a via at each stripe's end in metal1 to metal2 tracks in the channels between rows, and in metal3 spines between channels, and the nets of each differential pair (fn and fp, the pair drains, outp and outn, the latch nodes) are routed as mirror images about the pair's centre line.
 
 | Drawn slice | Value |
 |---|---|
 | Width × height | 25.16 × 45.28 µm |
 | Area (bounding box) | 1139.5 µm² |
-| Extracted wiring capacitance, all nets (C only) | 211 fF |
+| Extracted wiring capacitance, all nets (C only) | 192 fF |
 | DRC (Magic full rules and the PDK's KLayout deck) | 0 errors |
 | LVS (Magic extraction, Netgen) | match, the two end dummies dropped as shorted |
-| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.83 ns at ss_hot, 4.17 ns at ss_cold |
+| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.69 ns at ss_hot, 4.05 ns at ss_cold |
 | Decision delay, same bench, schematic | 2.03 ns at ss_hot, 2.10 ns at ss_cold |
 
 The figures come from `signoff run signoff/gabrine_slice.toml` (drc, lvs, pex and the decision_delay row) and from `signoff sim signoff/gabrine.toml cmp_delay --corner ss_hot` and `--corner ss_cold`, each with and without `--schematic`, on the cmp_delay bench with fourteen clocked neighbours. Every slice of that bench is the extracted one in the extracted runs. The extracted slice misses the 2.5 ns limit, which stands in signoff/pending. The plot is made by `$PYTHON_EXE doc/slice_plot.py` after `make layout`.
