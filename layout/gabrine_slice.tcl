@@ -4,25 +4,25 @@
 array set size {
     pair          {6 0.5}
     dummy         {6 0.5}
-    kick_clk      {1.5 0.5}
+    kick_clk      {1 0.5}
     kick_clkd     {0.5 0.5}
     kick_fn       {6 0.5}
     kick_outp     {4 0.5}
     switch        {4 0.5}
-    tail          {1 1}
+    tail          {0.5 0.5}
     tail_cut      {2 0.15}
-    precharge     {3 0.35}
-    drain_reset   {3 0.35}
+    precharge     {2 0.35}
+    drain_reset   {2 0.35}
     control       {2 0.5}
     delay_n1      {0.42 2}
     delay_p1      {0.84 0.3}
-    delay_n2      {1 0.15}
+    delay_n2      {0.42 0.15}
     delay_p2      {3 0.15}
     boost_p       {3 0.15}
-    boost_plvt    {0.55 0.35}
+    boost_plvt    {0.42 0.5}
     boost_reset   {0.42 0.15}
     boost_pull    {0.7 0.15}
-    tail2         {1 0.15}
+    tail2         {0.75 0.15}
     stage2_p      {2 0.15}
     stage2_n      {2 0.15}
     stage2_reset  {1 0.15}
@@ -106,9 +106,9 @@ set rows {
         {p fn_inv_p fnb fn vdd}
         {p nor_p nor_mid outp vdd}
         {p stage2_p outp outn tail2}
-        {p tail2 tail2 clkb vdd}
+        {p tail2 tail2 clki vdd}
         {axis}
-        {p tail2 tail2 clkb vdd}
+        {p tail2 tail2 clki vdd}
         {p stage2_p outn outp tail2}
         {p nor_p cut outn nor_mid}
         {p fn_inv_p fpb fp vdd}
