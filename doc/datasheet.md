@@ -70,11 +70,11 @@ One slice (gabrine_comparator with its gabrine_srlatch) is drawn in Magic by lay
 |---|---|
 | Width × height | 25.16 × 45.28 µm |
 | Area (bounding box) | 1139.5 µm² |
-| Extracted wiring capacitance, all nets (C only) | 192 fF |
+| Extracted wiring capacitance, all nets (C only) | 189 fF |
 | DRC (Magic full rules and the PDK's KLayout deck) | 0 errors |
 | LVS (Magic extraction, Netgen) | match, the two end dummies dropped as shorted |
-| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.69 ns at ss_hot, 4.05 ns at ss_cold |
-| Decision delay, same bench, schematic | 2.03 ns at ss_hot, 2.10 ns at ss_cold |
+| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.81 ns at ss_hot, 4.16 ns at ss_cold |
+| Decision delay, same bench, schematic | 2.08 ns at ss_hot, 2.14 ns at ss_cold |
 
 The figures come from `signoff run signoff/gabrine_slice.toml` (drc, lvs, pex and the decision_delay row) and from `signoff sim signoff/gabrine.toml cmp_delay --corner ss_hot` and `--corner ss_cold`, each with and without `--schematic`, on the cmp_delay bench with fourteen clocked neighbours. Every slice of that bench is the extracted one in the extracted runs. The extracted slice misses the 2.5 ns limit, which stands in signoff/pending. The plot is made by `$PYTHON_EXE doc/slice_plot.py` after `make layout`.
 

@@ -30,7 +30,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 
 ## Slice layout
 
-- **Wiring doubles the decision delay.** The drawn slice decides in 3.69 ns at ss_hot and 4.05 ns at ss_cold (cmp_delay with fourteen clocked neighbours, 5 mV at the 0.75 V tap), against 2.03 and 2.10 ns on the schematic. Its transition also moves from −4.4 to +1.1 mV at ss_hot. Magic extracts 192 fF of wiring in all, 14 to 15 fF on fn and fp, 8 to 10 fF on the pair drains and 11 to 13 fF on outp and outn. On the earlier single-slice cmp_delay bench, with every wiring capacitor of the extracted netlist scaled by 0, 0.25 and 0.5, the slice decides in 2.24, 2.61 and 2.97 ns at ss_hot (3.71 ns unscaled), and removing the wiring of one net group at a time shows no single culprit (fn and fp 0.6 ns, pair drains 0.45 ns, tg, outp and outn, clki and the compensation drivers 0.2 to 0.3 ns each). About half of the wiring sat in the generated devices themselves, whose contact stripes carried metal1 over their whole width. Leaving the stripes in local interconnect with one via at the end cut the total from 211 to 192 fF and the delay at ss_hot from 3.83 to 3.69 ns. Tighter track pitch, finger splits and row reordering moved the delay by less than 0.1 ns. Not fixed: the comparator needs about 1.5 ns of margin on the schematic to meet the limit once drawn.
+- **Wiring doubles the decision delay.** The drawn slice decides in 3.81 ns at ss_hot and 4.16 ns at ss_cold (cmp_delay with fourteen clocked neighbours, 5 mV at the 0.75 V tap), against 2.08 and 2.14 ns on the schematic. Its transition also moves from −2.9 to +0.4 mV at ss_hot. Magic extracts 189 fF of wiring in all, 14 to 15 fF on fn and fp, 8 to 9 fF on the pair drains and 10 to 12 fF on outp and outn. On the earlier single-slice cmp_delay bench and the comparator's previous sizes, with every wiring capacitor of the extracted netlist scaled by 0, 0.25 and 0.5, the slice decides in 2.24, 2.61 and 2.97 ns at ss_hot (3.71 ns unscaled), and removing the wiring of one net group at a time shows no single culprit (fn and fp 0.6 ns, pair drains 0.45 ns, tg, outp and outn, clki and the compensation drivers 0.2 to 0.3 ns each). About half of the wiring sat in the generated devices themselves, whose contact stripes carried metal1 over their whole width. Leaving the stripes in local interconnect with one via at the end cut the total from 211 to 192 fF and the delay at ss_hot from 3.83 to 3.69 ns (before the comparator's last resizing). Tighter track pitch, finger splits and row reordering moved the delay by less than 0.1 ns. Not fixed: the comparator needs about 1.5 ns of margin on the schematic to meet the limit once drawn.
 - **Asymmetric routing.** In the first routing (on the first-cut comparator) the tracks of fn and fp were packed independently and a latch node ran beside fn only, with 2.25 fF from qb to fn against 0.5 fF to fp, and 2.1 fF from clk to outp against 0.7 fF to outn. At 5 mV overdrive and ss_hot the output never fell. The same happened later when the whole delay chain sat on one side of the rows. Mirrored nets now share one track where their spans allow, their spines are mirrored about the pair's centre line, devices right of the centre use their left stripe as drain, and the delay chain is split over both row ends. Both polarities are decided since.
 - **Notches between via pads.** A 0.3 µm metal3 spine under 0.42 µm via2 pads left 0.18 µm notches between pads on adjacent tracks (met3.2). Spines and pads are both 0.34 µm wide now. A 0.14 µm metal2 track under 0.26 µm via1 pads gave the same fault in metal2 (met2.2), so tracks are 0.26 µm wide.
 - **Tap cell in the wrong units.** The tie cells were painted before the script set internal units, so Magic read the coordinates as lambda and drew them twice the size over their neighbours (534 errors). The script sets `units internal` and `snap internal` before it paints anything.
