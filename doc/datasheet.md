@@ -1,6 +1,6 @@
 # Gabrine datasheet
 
-Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. It is meant for the signal-strength and AGC path of a duty-cycled receiver, where a valid code must be available within ten clock cycles of wake-up. Every figure in this document comes from simulation of the schematic with estimated wire loads. The macro has not been drawn, so area is an estimate.
+Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. It is meant for the signal-strength and AGC path of a duty-cycled receiver, where a valid code must be available within ten clock cycles of wake-up. Every figure in this document comes from simulation of the schematic with estimated wire loads, except those of the drawn slice under Area, which come from its extracted layout. The macro has not been drawn, so its area is an estimate.
 
 ## Pins
 
