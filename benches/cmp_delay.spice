@@ -1,65 +1,93 @@
-cmp_delay: comparator slice decision delay at alternating overdrive
-
-.param period={1/fclk}
-.param ncycle=8
+cmp_delay: slice decision delay among fourteen clocked neighbours, about its own transition
 
 .include $ROOT/build/netlist/gabrine_comparator.spice
 .include $ROOT/build/netlist/gabrine_srlatch.spice
 .include $ROOT/analog/gabrine_slice.spice
+.include $ROOT/benches/slice_fixture.spice
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+.param period={1/fclk} tfirst={period/2}
+.param settle=2 coarse=2.5m
+.param start={vcm-17.5m} step={coarse} nstep=14
+.param centre={vcm} alternate=0 swing={overdrive}
+.param tstop={(settle+nstep+1)*period}
 
-* clock pin and tree leaf
-vclock clksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
-rclock clksource clkpin 50
-xleaf1n clkmid clkpin vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xleaf1p clkmid clkpin vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleaf2n clk clkmid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleaf2p clk clkmid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xleaf3n clkb clkpin vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleaf3p clkb clkpin vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwire_clk clk vss 3f
-cwire_clkb clkb vss 3f
+* staircase, or +-overdrive about the centre once alternate is set, one level per cycle
+.func cycle(t) {floor((t - period/4)/period)}
+.func ramp(t) {min(1, max(0, ((t - period/4)/period - cycle(t))*period/100p))}
+.func odd(i) {i - 2*floor(i/2)}
+bstair vinsource 0 v={alternate < 0.5
++ ? start + step*(cycle(time) - settle + ramp(time))
++ : centre + swing*(2*odd(cycle(time) - 1) - 1 + 2*(odd(cycle(time)) - odd(cycle(time) - 1))*ramp(time))}
 
-* reference tap, thevenin equivalent at mid ladder
-vtap tapsource 0 {vcm}
-rtap tapsource vref 800
-ctap vref vss 4p
+* constants for the search below
+vperiod periodnode 0 {period}
+vhalf halfnode 0 {vdd/2}
+vsettle settlenode 0 {settle}
+vsteps stepnode 0 {coarse}
+vcommon commonnode 0 {vcm}
 
-* vin steps between vcm+overdrive and vcm-overdrive midway through each low phase
-vinput vinsource 0 pulse({vcm-overdrive} {vcm+overdrive} {period/4} 100p 100p {period-100p} {2*period})
-rsource vinsource vin {rsource}
+.save v(q_dut) v(clk_dut) v(vinsource) v(periodnode) v(halfnode) v(settlenode) v(stepnode) v(commonnode)
+.tran 100p {tstop} 0 500p
 
-* input gates of the other fourteen slices
-xload1 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload2 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload3 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload4 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload5 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload6 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload7 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload8 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload9 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload10 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload11 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload12 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload13 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload14 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* A coarse then a fine staircase finds the slice's transition among its neighbours. Then the
+* input alternates about it from low, so edges 2 and 4 decide low and edges 3 and 5 high.
+.control
+run
+let period = v(periodnode)[0]
+let half = v(halfnode)[0]
+let after = v(settlenode)[0]*period
+let coarse = v(stepnode)[0]
+let common = v(commonnode)[0]
+set period = $&period
+set half = $&half
+set after = $&after
+set common = $&common
+set fine = 0.25e-3
+meas tran tcoarse when v(q_dut)=$&half rise=1 td=$&after
+let edge = (floor(tcoarse/period - 0.5) + 0.5)*period - period/10
+meas tran vcoarse find v(vinsource) at=$&edge
+let fine = 0.25e-3
+let low = vcoarse - coarse - fine
+alterparam start=$&low
+alterparam step=$&fine
+alterparam nstep=12
+reset
+run
+meas tran tfine when v(q_dut)=$half rise=1 td=$after
+let edge = (floor(tfine/$period - 0.5) + 0.5)*$period - $period/10
+meas tran vfine find v(vinsource) at=$&edge
+let centre = vfine - $fine/2
+let shift = 1e3*(centre - $common)
+echo "transition_shift_mv = $&shift"
 
-xdut vin vref clk clkb q vdd vss gabrine_slice
-
-* one logic input and its wire
-cload q vss 5f
-
-.save v(q) v(clk)
-.tran 100p {(ncycle+0.9)*period} 0 100p
-
-* clk rises at (k+0.5) periods; even edges decide high, odd edges low
-.meas tran rise4 trig v(clk) val={vdd/2} rise=5 targ v(q) val={vdd/2} rise=1 td={4.5*period}
-.meas tran fall5 trig v(clk) val={vdd/2} rise=6 targ v(q) val={vdd/2} fall=1 td={5.5*period}
-.meas tran rise6 trig v(clk) val={vdd/2} rise=7 targ v(q) val={vdd/2} rise=1 td={6.5*period}
-.meas tran fall7 trig v(clk) val={vdd/2} rise=8 targ v(q) val={vdd/2} fall=1 td={7.5*period}
-.meas tran delay_ns param='1e9*max(max(rise4, fall5), max(rise6, fall7))'
+alterparam centre=$&centre
+alterparam alternate=1
+alterparam nstep=4
+reset
+run
+let t2 = 2.5*$period
+let t3 = 3.5*$period
+let t4 = 4.5*$period
+let t5 = 5.5*$period
+meas tran fall2 trig v(clk_dut) val=$half rise=3 targ v(q_dut) val=$half fall=1 td=$&t2
+meas tran rise3 trig v(clk_dut) val=$half rise=4 targ v(q_dut) val=$half rise=1 td=$&t3
+meas tran fall4 trig v(clk_dut) val=$half rise=5 targ v(q_dut) val=$half fall=1 td=$&t4
+meas tran rise5 trig v(clk_dut) val=$half rise=6 targ v(q_dut) val=$half rise=1 td=$&t5
+let rise = 1e9*rise3
+if rise5 > rise3
+  let rise = 1e9*rise5
+end
+let fall = 1e9*fall2
+if fall4 > fall2
+  let fall = 1e9*fall4
+end
+let worst = rise
+if fall > rise
+  let worst = fall
+end
+echo "delay_rise_ns = $&rise"
+echo "delay_fall_ns = $&fall"
+echo "delay_ns = $&worst"
+.endc
 
 .end

@@ -1,66 +1,57 @@
-cmp_offset: comparator slice input offset from a slow staircase on vin
-
-.param period={1/fclk}
-.param vstep=0.5m
-.param span=30m
-.param settle=3
-.param nstep={2*span/vstep}
-.param tstop={(settle+nstep+1.5)*period}
+cmp_offset: slice offset among fourteen clocked neighbours, coarse then fine staircase
 
 .include $ROOT/build/netlist/gabrine_comparator.spice
 .include $ROOT/build/netlist/gabrine_srlatch.spice
 .include $ROOT/analog/gabrine_slice.spice
+.include $ROOT/benches/slice_fixture.spice
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
+.param period={1/fclk} tfirst={period/2}
+.param settle=2 coarse=2.5m fine=0.25m nfine=12
+.param start={vcm-17.5m} step={coarse} nstep=14
+.param tstop={(settle+nstep+1)*period}
 
-* clock pin and tree leaf
-vclock clksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
-rclock clksource clkpin 50
-xleaf1n clkmid clkpin vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xleaf1p clkmid clkpin vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleaf2n clk clkmid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleaf2p clk clkmid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xleaf3n clkb clkpin vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleaf3p clkb clkpin vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwire_clk clk vss 3f
-cwire_clkb clkb vss 3f
+* one step per cycle, a quarter period before each rising edge
+bstair vinsource 0 v={start + step*(floor((time - period/4)/period - settle) + min(1, max(0, ((time - period/4)/period - floor((time - period/4)/period))*period/100p)))}
 
-* reference tap, thevenin equivalent at mid ladder
-vtap tapsource 0 {vcm}
-rtap tapsource vref 800
-ctap vref vss 4p
+* constants for the search below
+vperiod periodnode 0 {period}
+vhalf halfnode 0 {vdd/2}
+vsettle settlenode 0 {settle}
+vcommon commonnode 0 {vcm}
+vsteps stepnode 0 {coarse}
 
-* staircase, one step per cycle midway through the low phase
-bstair vinsource 0 v={vcm - span + vstep*(floor((time - period/4)/period - settle) + min(1, max(0, ((time - period/4)/period - floor((time - period/4)/period))*period/100p)))}
-rsource vinsource vin {rsource}
-
-* input gates of the other fourteen slices
-xload1 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload2 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload3 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload4 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload5 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload6 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload7 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload8 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload9 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload10 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload11 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload12 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload13 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload14 vss vin vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-xdut vin vref clk clkb q vdd vss gabrine_slice
-
-* one logic input and its wire
-cload q vss 5f
-
-.save v(q) v(clk)
+.save v(q_dut) v(vinsource) v(periodnode) v(halfnode) v(settlenode) v(commonnode) v(stepnode)
 .tran 100p {tstop} 0 500p
 
-* first low-to-high decision of q, taken at the clock edge before it
-.meas tran tflip when v(q)={vdd/2} rise=1 td={(settle+0.5)*period}
-.meas tran offset_mv param='1e3*(vstep*(floor((tflip - period/2)/period) - settle) - span - vstep/2)'
+* The first rise of q after the settling cycles marks the step that crossed. The fine staircase
+* starts one fine step below the last coarse level that read low, so a q already high fails the run.
+.control
+run
+let period = v(periodnode)[0]
+let half = v(halfnode)[0]
+let after = v(settlenode)[0]*period
+let coarse = v(stepnode)[0]
+let common = v(commonnode)[0]
+set period = $&period
+set half = $&half
+set after = $&after
+set common = $&common
+set fine = 0.25e-3
+meas tran tcoarse when v(q_dut)=$&half rise=1 td=$&after
+let edge = (floor(tcoarse/period - 0.5) + 0.5)*period - period/10
+meas tran vcoarse find v(vinsource) at=$&edge
+let fine = 0.25e-3
+let low = vcoarse - coarse - fine
+alterparam start=$&low
+alterparam step=$&fine
+alterparam nstep=12
+reset
+run
+meas tran tfine when v(q_dut)=$half rise=1 td=$after
+let edge = (floor(tfine/$period - 0.5) + 0.5)*$period - $period/10
+meas tran vfine find v(vinsource) at=$&edge
+let offset = 1e3*(vfine - $fine/2 - $common)
+echo "offset_mv = $&offset"
+.endc
 
 .end
