@@ -63,16 +63,16 @@ C {lab_pin.sym} 140 -340 0 0 {name=lM12G lab=fn}
 C {lab_pin.sym} 100 -370 0 1 {name=lM12S lab=vdd}
 C {lab_pin.sym} 100 -340 0 1 {name=lM12B lab=vdd}
 T {M12 lvt control pair, early regeneration} -30 -304 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} -260 -340 0 0 {name=M7 L=0.35 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -260 -340 0 0 {name=M7 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -340 0 1 {name=lM7G lab=clkd}
 C {lab_pin.sym} -240 -370 0 0 {name=lM7S lab=vdd}
 C {lab_pin.sym} -240 -340 0 0 {name=lM7B lab=vdd}
-T {M7 precharge, holds fn/fp until release} -220 -304 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -340 0 1 {name=M8 L=0.35 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {M7 precharge, holds fn/fp until release, 1.4 um2 for offset} -220 -304 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -340 0 1 {name=M8 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -340 0 0 {name=lM8G lab=clkd}
 C {lab_pin.sym} 240 -370 0 1 {name=lM8S lab=vdd}
 C {lab_pin.sym} 240 -340 0 1 {name=lM8B lab=vdd}
-T {M8 precharge, holds fn/fp until release} 110 -304 0 0 0.16 0.16 {}
+T {M8 precharge, holds fn/fp until release, 1.4 um2 for offset} 110 -304 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 -220 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -140 -220 0 1 {name=lM3G lab=fp}
 C {lab_pin.sym} -100 -220 0 0 {name=lM3B lab=vss}
@@ -81,16 +81,16 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -220 0 1 {name=M4 L=0.5 W=4 nf=1 mult=1 m
 C {lab_pin.sym} 140 -220 0 0 {name=lM4G lab=fn}
 C {lab_pin.sym} 100 -220 0 1 {name=lM4B lab=vss}
 T {M4 lvt switch, drain headroom at the top tap} -30 -184 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} -260 -160 0 0 {name=M9 L=0.35 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -260 -160 0 0 {name=M9 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -160 0 1 {name=lM9G lab=clkd}
 C {lab_pin.sym} -240 -190 0 0 {name=lM9S lab=vdd}
 C {lab_pin.sym} -240 -160 0 0 {name=lM9B lab=vdd}
-T {M9 drain reset, holds xn/xp until release} -220 -124 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -160 0 1 {name=M10 L=0.35 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {M9 drain reset, holds xn/xp until release, 1.4 um2 for offset} -220 -124 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -160 0 1 {name=M10 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -160 0 0 {name=lM10G lab=clkd}
 C {lab_pin.sym} 240 -190 0 1 {name=lM10S lab=vdd}
 C {lab_pin.sym} 240 -160 0 1 {name=lM10B lab=vdd}
-T {M10 drain reset, holds xn/xp until release} 110 -124 0 0 0.16 0.16 {}
+T {M10 drain reset, holds xn/xp until release, 1.4 um2 for offset} 110 -124 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 -100 0 0 {name=M1 L=0.5 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -140 -100 0 1 {name=lM1G lab=inp}
 C {lab_pin.sym} -100 -100 0 0 {name=lM1B lab=vss}
@@ -103,11 +103,11 @@ C {sky130_fd_pr/nfet_01v8.sym} -20 -20 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 model
 C {lab_pin.sym} -40 -20 0 1 {name=lM5G lab=cut}
 C {lab_pin.sym} 0 -20 0 0 {name=lM5B lab=vss}
 T {M5 tail cut, stops the first stage at the decision} 20 16 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 60 0 0 {name=M6 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 60 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 60 0 1 {name=lM6G lab=clk}
 C {lab_pin.sym} 0 90 0 0 {name=lM6S lab=vss}
 C {lab_pin.sym} 0 60 0 0 {name=lM6B lab=vss}
-T {M6 clocked tail, sets the first-stage current} 20 96 0 0 0.16 0.16 {}
+T {M6 clocked tail in triode, its on-resistance sets the first-stage current, small gate for clock energy} 20 96 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -340 0 0 {name=M42 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -540 -370 0 0 {name=lM42D lab=clk}
 C {lab_pin.sym} -580 -340 0 1 {name=lM42G lab=inp}
@@ -150,12 +150,12 @@ C {lab_pin.sym} -920 -160 0 1 {name=lM16G lab=clki}
 C {lab_pin.sym} -880 -190 0 0 {name=lM16S lab=vdd}
 C {lab_pin.sym} -880 -160 0 0 {name=lM16B lab=vdd}
 T {M16 drives the clamp gates, sharp release} -860 -124 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -80 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -80 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 -110 0 0 {name=lM15D lab=clkd}
 C {lab_pin.sym} -920 -80 0 1 {name=lM15G lab=clki}
 C {lab_pin.sym} -880 -50 0 0 {name=lM15S lab=vss}
 C {lab_pin.sym} -880 -80 0 0 {name=lM15B lab=vss}
-T {M15 drives the clamp gates} -860 -44 0 0 0.16 0.16 {}
+T {M15 weak, short crowbar on the slow release edge} -860 -44 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1150 -340 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1170 -340 0 1 {name=lM17G lab=inn}
 C {lab_pin.sym} -1130 -370 0 0 {name=lM17S lab=clk}
@@ -177,12 +177,12 @@ C {lab_pin.sym} -1170 -140 0 1 {name=lM20G lab=tg}
 C {lab_pin.sym} -1130 -110 0 0 {name=lM20S lab=vss}
 C {lab_pin.sym} -1130 -140 0 0 {name=lM20B lab=vss}
 T {M20 early release at the low taps} -1110 -104 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -360 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -360 0 0 {name=M21 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=lM21D lab=tail2}
-C {lab_pin.sym} 680 -360 0 1 {name=lM21G lab=clkb}
+C {lab_pin.sym} 680 -360 0 1 {name=lM21G lab=clki}
 C {lab_pin.sym} 720 -390 0 0 {name=lM21S lab=vdd}
 C {lab_pin.sym} 720 -360 0 0 {name=lM21B lab=vdd}
-T {M21 second-stage tail} 740 -324 0 0 0.16 0.16 {}
+T {M21 second-stage tail, on from the release, so no crowbar before it} 740 -324 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -260 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 -260 0 1 {name=lM22G lab=outn}
 C {lab_pin.sym} 640 -290 0 0 {name=lM22S lab=tail2}

@@ -241,7 +241,7 @@ rsource vinsource vin {rsource}
 cvin vin vss 45f
 
 * the slice under test and its fourteen neighbours, each q loaded by an encoder flip-flop input and its wire
-xdut vin tap_dut clk_dut clkb_dut q_dut vdd vss gabrine_slice
+xdut vin tap_dut pin_clk_dut pin_clkb_dut q_dut supply_dut vss gabrine_slice
 cload_dut q_dut vss 9f
 xslice_n1 vin tap_n1 clk_n1 clkb_n1 q_n1 vdd vss gabrine_slice
 cload_n1 q_n1 vss 9f
@@ -271,3 +271,8 @@ xslice_n13 vin tap_n13 clk_n13 clkb_n13 q_n13 vdd vss gabrine_slice
 cload_n13 q_n13 vss 9f
 xslice_n14 vin tap_n14 clk_n14 clkb_n14 q_n14 vdd vss gabrine_slice
 cload_n14 q_n14 vss 9f
+
+* current meters for the energy of the slice under test
+vmeter_supply vdd supply_dut 0
+vmeter_clk clk_dut pin_clk_dut 0
+vmeter_clkb clkb_dut pin_clkb_dut 0
