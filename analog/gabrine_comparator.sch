@@ -108,12 +108,12 @@ C {lab_pin.sym} -40 60 0 1 {name=lM6G lab=clk}
 C {lab_pin.sym} 0 90 0 0 {name=lM6S lab=vss}
 C {lab_pin.sym} 0 60 0 0 {name=lM6B lab=vss}
 T {M6 clocked tail in triode, its on-resistance sets the first-stage current, small gate for clock energy} 20 96 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -340 0 0 {name=M42 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -340 0 0 {name=M42 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -540 -370 0 0 {name=lM42D lab=clk}
 C {lab_pin.sym} -580 -340 0 1 {name=lM42G lab=inp}
 C {lab_pin.sym} -540 -310 0 0 {name=lM42S lab=clk}
 C {lab_pin.sym} -540 -340 0 0 {name=lM42B lab=vss}
-T {M42 returns turn-on charge at the clock edge} -520 -304 0 0 0.16 0.16 {}
+T {M42 returns turn-on charge at the clock edge, small for the early bottom slices} -520 -304 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -240 0 0 {name=M43 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -540 -270 0 0 {name=lM43D lab=clkd}
 C {lab_pin.sym} -580 -240 0 1 {name=lM43G lab=inp}
@@ -161,11 +161,11 @@ C {lab_pin.sym} -1170 -340 0 1 {name=lM17G lab=inn}
 C {lab_pin.sym} -1130 -370 0 0 {name=lM17S lab=clk}
 C {lab_pin.sym} -1130 -340 0 0 {name=lM17B lab=vdd}
 T {M17 tap gate, on at the low taps} -1110 -304 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1290 -340 0 0 {name=M18 L=0.35 W=0.55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1290 -340 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1310 -340 0 1 {name=lM18G lab=inn}
 C {lab_pin.sym} -1270 -370 0 0 {name=lM18S lab=clk}
 C {lab_pin.sym} -1270 -340 0 0 {name=lM18B lab=vdd}
-T {M18 lvt tap gate, mid taps} -1250 -304 0 0 0.16 0.16 {}
+T {M18 lvt tap gate, weak, so the mid taps release late} -1250 -304 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1150 -240 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1170 -240 0 1 {name=lM19G lab=clkb}
 C {lab_pin.sym} -1130 -210 0 0 {name=lM19S lab=vss}
