@@ -94,11 +94,11 @@ T {M10 drain reset, holds xn/xp until release, 1.4 um2 for offset} 110 -124 0 0 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 -100 0 0 {name=M1 L=0.5 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -140 -100 0 1 {name=lM1G lab=inp}
 C {lab_pin.sym} -100 -100 0 0 {name=lM1B lab=vss}
-T {M1 input pair, 6 um2 for a 3.2 mV pair sigma} -80 -64 0 0 0.16 0.16 {}
+T {M1 input pair, 6 um2 per device for a 3.2 mV pair sigma} -80 -64 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -100 0 1 {name=M2 L=0.5 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 140 -100 0 0 {name=lM2G lab=inn}
 C {lab_pin.sym} 100 -100 0 1 {name=lM2B lab=vss}
-T {M2 input pair, 6 um2 for a 3.2 mV pair sigma} -30 -64 0 0 0.16 0.16 {}
+T {M2 input pair, 6 um2 per device for a 3.2 mV pair sigma} -30 -64 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -20 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -20 0 1 {name=lM5G lab=cut}
 C {lab_pin.sym} 0 -20 0 0 {name=lM5B lab=vss}
@@ -155,7 +155,7 @@ C {lab_pin.sym} -880 -110 0 0 {name=lM15D lab=clkd}
 C {lab_pin.sym} -920 -80 0 1 {name=lM15G lab=clki}
 C {lab_pin.sym} -880 -50 0 0 {name=lM15S lab=vss}
 C {lab_pin.sym} -880 -80 0 0 {name=lM15B lab=vss}
-T {M15 weak, short crowbar on the slow release edge} -860 -44 0 0 0.16 0.16 {}
+T {M15 clears clkd in reset, which has half a period} -860 -44 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1150 -340 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1170 -340 0 1 {name=lM17G lab=inn}
 C {lab_pin.sym} -1130 -370 0 0 {name=lM17S lab=clk}
@@ -245,19 +245,19 @@ T {M33 drives a compensation gate} 1560 -244 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -360 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 -390 0 0 {name=lM34S lab=vdd}
 C {lab_pin.sym} 1740 -360 0 0 {name=lM34B lab=vdd}
-T {M34 drives a compensation gate} 1760 -324 0 0 0.16 0.16 {}
+T {M34 dummy, gives fp the load that fn sees} 1760 -324 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 -280 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 -250 0 0 {name=lM35S lab=vss}
 C {lab_pin.sym} 1740 -280 0 0 {name=lM35B lab=vss}
-T {M35 drives a compensation gate} 1760 -244 0 0 0.16 0.16 {}
+T {M35 dummy, gives fp the load that fn sees} 1760 -244 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 -160 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 -190 0 0 {name=lM36S lab=vdd}
 C {lab_pin.sym} 1540 -160 0 0 {name=lM36B lab=vdd}
-T {M36 outp sense, matched on outn} 1560 -124 0 0 0.16 0.16 {}
+T {M36 senses outp for the compensation buffer} 1560 -124 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 -80 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 -50 0 0 {name=lM37S lab=vss}
 C {lab_pin.sym} 1540 -80 0 0 {name=lM37B lab=vss}
-T {M37 outp sense, matched on outn} 1560 -44 0 0 0.16 0.16 {}
+T {M37 senses outp for the compensation buffer} 1560 -44 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -160 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 -190 0 0 {name=lM38S lab=vdd}
 C {lab_pin.sym} 1740 -160 0 0 {name=lM38B lab=vdd}
@@ -269,11 +269,11 @@ T {M39 drives a compensation gate} 1760 -44 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -160 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 -190 0 0 {name=lM40S lab=vdd}
 C {lab_pin.sym} 1940 -160 0 0 {name=lM40B lab=vdd}
-T {M40 outp sense, matched on outn} 1960 -124 0 0 0.16 0.16 {}
+T {M40 dummy, gives outn the load that outp sees} 1960 -124 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 -80 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 -50 0 0 {name=lM41S lab=vss}
 C {lab_pin.sym} 1940 -80 0 0 {name=lM41B lab=vss}
-T {M41 outp sense, matched on outn} 1960 -44 0 0 0.16 0.16 {}
+T {M41 dummy, gives outn the load that outp sees} 1960 -44 0 0 0.16 0.16 {}
 C {lab_pin.sym} -100 -310 0 0 {name=lw100x310 lab=fn}
 C {lab_pin.sym} 100 -310 0 1 {name=lw100x310 lab=fp}
 C {lab_pin.sym} -100 -160 0 0 {name=lw100x160 lab=xn}

@@ -24,9 +24,17 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Low-Vt model bins.** nfet_01v8_lvt at W = 4 µm and nf = 2 fails ngspice's model check (negative Pclm) at ff with L = 0.15 µm and at every corner with L = 1 µm. Every low-Vt geometry in the cell was run at all four corners.
 - **Small switches dominated mismatch.** At 0.6 µm² the switches set most of the offset. They are 2 µm² now.
 - **Crowbar current in the second stage.** A 4/0.15 µm PMOS tail pushed a slice to about 80 µW. A 1.5/0.3 µm tail brings it to 53 to 58 µW at tt.
-- **Memory between cycles.** The pair's drains and the tail node floated in reset and carried the last decision forward. At ff and 1.62 V an input of 1.525 V against the 1.45 V tap was decided low right after a 0.675 V cycle. PMOS devices now reset both drains and the tail node while clk is low.
+- **Memory between cycles.** The pair's drains and the tail node floated in reset and carried the last decision forward. At ff and 1.62 V an input of 1.525 V against the 1.45 V tap was decided low right after a 0.675 V cycle. PMOS devices reset both drains while clk is low. The first cut also lifted the tail node to vdd, which the revised comparator no longer does, because that charge came from vin. The memory check was not repeated on the revised comparator.
 - **Non-monotonic decisions near threshold.** With a weak 1/1 µm control pair the first stage resolved late, and the second stage's edge coupled back into fn and fp. A 0.5 mV staircase read 000011100011111. A low-Vt 2/0.5 µm control pair fixed it.
 - **State-dependent latch load.** A NOR latch loads outp and outn differently with the state it holds. Each input now goes through an identical inverter into a NAND latch.
+
+The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut by the decision, charge-compensation devices on inp and a precharge release that comes early at the low taps. The notes below come from its slice benches with fourteen clocked neighbours and from adc_transitions on the whole core, all nominal unless a sample count is given.
+
+- **Neighbour charge moves the slice's own transition.** With fourteen clocked neighbour slices on vin the slice at the 0.75 V tap switched 2.6 to 4.4 mV below its tap at ss_hot and ss_cold (cmp_delay), so cmp_delay now finds that transition before it alternates the overdrive about it. The single-slice offset at tt and 1.1 V read -10.4 mV nominal with the first sizes (cmp_offset, tt, no mismatch).
+- **Second-stage crowbar after the late release.** With its tail on clkb the second stage drew current from the clock edge until fn and fp fell, because the fn/fp-driven resets held both outputs low against the tail. That cost 334 fJ of 1257 fJ per conversion at tt (cmp_energy with a per-device breakdown). The tail is now gated by the delay chain's first node, so it turns on with the release. It drew 224 fJ then, and the decision at ss_hot moved from 2.04 to 2.05 ns.
+- **Clamp gates on the delayed clock.** Four 6/0.35 µm clamps put about 70 fF on clkd, 174 fJ per conversion through the delay chain's output stage and 186 fJ of drain refill. A weaker output NMOS in the delay chain saved nothing, since the charge is the clamp gates' and not crowbar. The clamps are 4/0.35 µm now (128 and 164 fJ), with the clocked tail at 1/0.5 µm, which keeps its on-resistance and quarters its gate. The slice then drew 1063 fJ and decided in 2.06 ns at ss_cold.
+- **Second-stage tail against delay.** With the 4/0.35 µm clamps a 2/0.15 µm tail gave 879 fJ at tt and a 1/0.15 µm tail 826 fJ, but the decision at ss_hot went to 2.20 ns (2.05 ns with 2/0.15 µm, taken with the 6/0.35 µm clamps). It is 1.5/0.15 µm.
+- **Mid taps pulled low by early releases.** With the tap gate of the study (pfet_01v8 3/0.15 µm and a pfet_01v8_lvt 0.55/0.35 µm), tap 8 moved by -15.4 mV at ss_hot and -13.2 mV at ff_hot, with taps 1 and 2 at -10 to -11 mV at ff_hot (adc_transitions). ss_cold stayed within 6.4 mV (tap 15). Slices at the low and middle taps that release early fire their state-driven compensation while tap 8 still integrates. The low-Vt tap gate is now 0.42/0.5 µm, and the clock-edge compensation device 2/0.5 µm, since it lifted vin ahead of the earliest releases at ff_hot.
 
 ## Converter
 
@@ -40,3 +48,5 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Time reversal in d_cosim.** With `xtrtol=7` (trtol back to 7 for XSPICE devices) the converter benches ran about a third faster, but the Icarus shim then reported "time reversal" after rejected timepoints and ngspice flagged the runs as failed. The option is not used.
 - **Local runs without the sign-off command's ngspice settings.** Runs without `ngbehavior=hsa` read 2.16 ns instead of 2.32 ns for the decision delay at ss_hot, and a lower offset at 1.45 V. Checking decks now use the same .spiceinit.
 - **A small .tran step caps the time step.** A 20 ps print step also limited the internal step and cost 14 s for each offset run. The slice decks print at 100 ps with a 500 ps largest step.
+- **Clock-pin energy from the positive part of the pin current.** Integrating only the inward current on 100 ps print points read 264 to 293 fJ per conversion for the two clock pins, because the pin current rings about zero. The net charge into each pin while it is high reads 80 fJ and is what cmp_energy prints.
+- **Slice benches with real neighbours are slow.** Fifteen slices and a copy of the clock trunk and leaves make cmp_offset take 138 s of CPU for its 31 cycles at tt, against the 12 s aimed at, cmp_delay 170 to 200 s at the slow corners and adc_transitions 15 to 18 minutes for 134 cycles of the whole core.
