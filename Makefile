@@ -7,8 +7,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 # benches' post scripts call python3, which must be the project's environment
 RUN := env PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+JOBS ?= 3
 
-.PHONY: all netlist rtl venv test signoff check demo clean
+.PHONY: all netlist rtl venv test signoff check demo checks fine-ramp clean
 
 all: netlist rtl
 
@@ -53,6 +54,15 @@ check: test signoff
 demo: all venv
 	$(RUN) signoff sim signoff/gabrine.toml adc_function --corner tt
 	$(RUN) python3 -m gabrine.post adc_function --codes build/signoff/gabrine.sim.adc_function/spec/adc_function/tt
+
+# block checks behind the datasheet's timing figures, at every corner, outside CI
+checks: all venv
+	$(RUN) signoff sim signoff/gabrine.toml chk_clock chk_ladder --corner tt,ss_hot,ss_cold,ff_hot -j $(JOBS)
+
+# 100 conversions per LSB at tt and ss_cold over the dnl row's four mismatch samples,
+# outside CI: about an hour of one core per run, eight runs
+fine-ramp: all venv
+	$(RUN) signoff sim benches/fine_ramp.toml adc_ramp_fine -j $(JOBS)
 
 clean:
 	rm -rf build $(VENV)

@@ -16,15 +16,26 @@ PORTS = (["clk", "pd"]
 # estimated trunk wire, 300 um along the slice column at 0.15 fF/um
 TRUNK_WIRE = "45f"
 
-# pmos and nmos width and fingers of one leaf copy, and trunk driver copies
-LEAF_CLK = (5, 1.5)
-LEAF_CLKB = (8, 2)
-TRUNK_CLK = 6
-TRUNK_CLKB = 4
+# inverter stages as (width, fingers, copies) of the pmos and of the nmos. Only the
+# sampling edge (clk rising, clkb falling) is sized for speed, each stage's other
+# device is small, so the reset edges are slow and the tree's gate load is low.
+STAGES = {
+    "gated": ((5, 2, 1), (1.5, 2, 1)),
+    "root": ((5, 2, 1), (2.5, 2, 2)),
+    "root_inverted": ((8, 2, 1), (1.5, 2, 1)),
+    "trunk_clk": ((8, 2, 1), (2.5, 2, 5)),
+    "trunk_clkb": ((5, 2, 3), (1.5, 2, 1)),
+    "leaf_clk": ((4, 2, 3), (1.5, 2, 1)),
+    "leaf_clkb": ((2, 1, 1), (2.5, 2, 1)),
+    "logic": ((5, 2, 2), (1.5, 2, 2)),
+}
+# pass gate nmos and pmos width and fingers; it sets clkb's sampling edge onto clk's
+PASS = (2, 2, 1)
 
 # kind, width and fingers run clean at tt, ss_hot, ss_cold and ff_hot
 GEOMETRIES = {("n", 0.42, 1), ("n", 0.5, 1), ("n", 2, 1), ("n", 1.5, 2), ("n", 2, 2), ("n", 2.5, 2), ("n", 4, 2),
-              ("p", 0.42, 1), ("p", 0.84, 1), ("p", 1.2, 1), ("p", 1.5, 1), ("p", 2, 1), ("p", 5, 2), ("p", 8, 2)}
+              ("p", 0.42, 1), ("p", 0.84, 1), ("p", 1.2, 1), ("p", 1.5, 1), ("p", 2, 1), ("p", 4, 2), ("p", 5, 2),
+              ("p", 8, 2)}
 
 
 class Sheet(schematic.Sheet):
@@ -61,10 +72,17 @@ class Sheet(schematic.Sheet):
         if reason:
             self.text(reason, x + 240, y - 20)
 
-    def inverter(self, a, y, wp, wn, fingers=1, reason=None, copies=1):
-        for copy in range(copies):
-            self.fet("p", y, a, "vdd", wp, fingers, reason if copy == 0 else None)
-            self.fet("n", y, a, "vss", wn, fingers)
+    def inverter(self, a, y, wp, wn, fingers=1, reason=None):
+        self.fet("p", y, a, "vdd", wp, fingers, reason)
+        self.fet("n", y, a, "vss", wn, fingers)
+
+    def driver(self, a, y, sizes, reason=None):
+        pmos, nmos = sizes
+        for copy in range(max(pmos[2], nmos[2])):
+            if copy < pmos[2]:
+                self.fet("p", y, a, "vdd", pmos[0], pmos[1], reason if copy == 0 else None)
+            if copy < nmos[2]:
+                self.fet("n", y, a, "vss", nmos[0], nmos[1])
 
     def nor2(self, a, b, y, wp, wn, reason=None):
         # a sits next to the supply so that b holds the stack when it is high
@@ -140,29 +158,27 @@ def build():
     sheet.fet("n", "gated_n", "pdb", "gated_stack1", 2, 1, "three in series, fast fall")
     sheet.fet("n", "gated_stack1", "enable", "gated_stack2", 2)
     sheet.fet("n", "gated_stack2", "clk", "vss", 2)
-    sheet.inverter("gated_n", "gated", 5, 1.5, 2, "fanout of three")
-    sheet.inverter("gated", "root", 8, 2.5, 2, "fanout of three", copies=2)
+    sheet.driver("gated_n", "gated", STAGES["gated"], "fanout of three")
+    sheet.driver("gated", "root", STAGES["root"], "fast fall into both trunks")
 
     sheet.column("trunk drivers")
-    sheet.inverter("root", "root_inverted", 8, 2.5, 2, "matches the pass gate", copies=2)
-    sheet.inverter("root_inverted", "trunk_clk", 8, 2.5, 2, "sixteen leaves and wire", copies=TRUNK_CLK)
-    sheet.gate_pass("root", "root_passed", "vdd", "vss", 4, 8, "stands in for one inverter", 2)
-    sheet.inverter("root_passed", "trunk_clkb", 8, 2.5, 2, "fifteen leaves and wire", copies=TRUNK_CLKB)
-    sheet.inverter("trunk_clk", "trunk_clkb", 8, 2.5, 2, "weak, pulls the trunk edges together")
-    sheet.inverter("trunk_clkb", "trunk_clk", 8, 2.5, 2, "weak, pulls the trunk edges together")
+    sheet.driver("root", "root_inverted", STAGES["root_inverted"], "matches the pass gate")
+    sheet.driver("root_inverted", "trunk_clk", STAGES["trunk_clk"], "sixteen leaves and wire, fast fall")
+    sheet.gate_pass("root", "root_passed", "vdd", "vss", PASS[0], PASS[1], "stands in for one inverter", PASS[2])
+    sheet.driver("root_passed", "trunk_clkb", STAGES["trunk_clkb"], "fifteen leaves and wire, fast rise")
     sheet.capacitor("trunk_clk", TRUNK_WIRE, "trunk wire estimate, 300 um")
     sheet.capacitor("trunk_clkb", TRUNK_WIRE, "trunk wire estimate, 300 um")
 
     sheet.column("leaf drivers")
-    sheet.text("clk leaves: 25 fF slice and 3 fF wire each, 100 ps edge at ss", sheet.x - 60, -100)
+    sheet.text("clk leaves: 40 fF slice and 3 fF wire each, rise 120 ps at ss", sheet.x - 60, -100)
     for i in range(1, SLICES + 1):
-        sheet.inverter("trunk_clk", f"clk_slice{i}", *LEAF_CLK, 2, copies=2)
-    sheet.inverter("trunk_clk", "clk_logic", *LEAF_CLK, 2, "encoder flip-flops, 50 fF", copies=4)
+        sheet.driver("trunk_clk", f"clk_slice{i}", STAGES["leaf_clk"])
+    sheet.driver("trunk_clk", "clk_logic", STAGES["logic"], "38 encoder flip-flops and wire, 83 fF")
 
     sheet.column("leaf drivers")
-    sheet.text("clkb leaves: 15 fF slice and 3 fF wire each, 100 ps edge at ss", sheet.x - 60, -100)
+    sheet.text("clkb leaves: 20 fF slice and 3 fF wire each, fall 90 ps at ss", sheet.x - 60, -100)
     for i in range(1, SLICES + 1):
-        sheet.inverter("trunk_clkb", f"clkb_slice{i}", *LEAF_CLKB, 2)
+        sheet.driver("trunk_clkb", f"clkb_slice{i}", STAGES["leaf_clkb"])
 
     header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     OUTPUT.write_text("\n".join(header + sheet.lines) + "\n")

@@ -27,6 +27,10 @@ xslice15 vin tap15 clk15 clkb15 therm14 vdd vss gabrine_slice
 
 * estimated wire loads, 0.15 fF/um, until the core is drawn
 * vin bus 300 um, taps and clock leaves 20 um, thermometer lines 50 um, clk_logic 100 um
+* the encoder's flip-flops are added to its lines until the routed encoder replaces the
+* RTL: sky130_fd_sc_hd__dfrtp_1 and dfrtn_1 at tt give 1.98 fF on D and 1.79 fF on CLK,
+* so a thermometer line carries 7.5 + 2 fF and clk_logic 15 fF of wire plus 38
+* flip-flops (15 capture, 15 copy, 4 code, 1 valid, 3 wake count), 15 + 68 fF
 cvin vin vss 45f
 ctap1 tap1 vss 3f
 ctap2 tap2 vss 3f
@@ -73,21 +77,21 @@ cclkb12 clkb12 vss 3f
 cclkb13 clkb13 vss 3f
 cclkb14 clkb14 vss 3f
 cclkb15 clkb15 vss 3f
-ctherm0 therm0 vss 7.5f
-ctherm1 therm1 vss 7.5f
-ctherm2 therm2 vss 7.5f
-ctherm3 therm3 vss 7.5f
-ctherm4 therm4 vss 7.5f
-ctherm5 therm5 vss 7.5f
-ctherm6 therm6 vss 7.5f
-ctherm7 therm7 vss 7.5f
-ctherm8 therm8 vss 7.5f
-ctherm9 therm9 vss 7.5f
-ctherm10 therm10 vss 7.5f
-ctherm11 therm11 vss 7.5f
-ctherm12 therm12 vss 7.5f
-ctherm13 therm13 vss 7.5f
-ctherm14 therm14 vss 7.5f
-cclk_logic clk_logic vss 15f
+ctherm0 therm0 vss 9.5f
+ctherm1 therm1 vss 9.5f
+ctherm2 therm2 vss 9.5f
+ctherm3 therm3 vss 9.5f
+ctherm4 therm4 vss 9.5f
+ctherm5 therm5 vss 9.5f
+ctherm6 therm6 vss 9.5f
+ctherm7 therm7 vss 9.5f
+ctherm8 therm8 vss 9.5f
+ctherm9 therm9 vss 9.5f
+ctherm10 therm10 vss 9.5f
+ctherm11 therm11 vss 9.5f
+ctherm12 therm12 vss 9.5f
+ctherm13 therm13 vss 9.5f
+ctherm14 therm14 vss 9.5f
+cclk_logic clk_logic vss 83f
 
 .ends gabrine_core

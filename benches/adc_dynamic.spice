@@ -14,7 +14,7 @@ rpd pd_src pd 50
 vin_src vin_src 0 sin({(vrefh+vrefl)/2} {(vrefh-vrefl)/2} {fin} {tsettle})
 rin vin_src vin {rsource}
 
-.options interp
+* measures run on the simulator's own time points, so the codes are printed on them too
 .save v(code0) v(code1) v(code2) v(code3) v(valid) v(vin) v(vin_src) v(vdd) v(vrefh) v(vrefl)
 + i(vdd) i(vrefh_src) i(vrefl_src)
 .save v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15)

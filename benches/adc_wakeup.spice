@@ -14,6 +14,7 @@ rpd pd_src pd 50
 vin_src vin_src 0 {vin}
 rin vin_src vin {rsource}
 
+* codes are read on the 1 ns print grid, which keeps the log small; no .meas here
 .options interp
 .save v(code0) v(code1) v(code2) v(code3) v(valid)
 .tran 1n {trelease+250n}

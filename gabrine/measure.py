@@ -8,7 +8,11 @@ from . import CODES
 
 
 class MeasureError(ValueError):
-    pass
+    """A figure that can't be measured; figures holds those that were, for printing."""
+
+    def __init__(self, message, figures=None):
+        super().__init__(message)
+        self.figures = dict(figures or {})
 
 
 def _codes(codes):
@@ -37,15 +41,28 @@ class Linearity:
     def worst_inl(self):
         return float(np.max(np.abs(self.inl)))
 
+    @property
+    def resolution(self):
+        """One conversion more or less in a code, in LSB."""
+        return float(1.0 / self.counts[1:-1].mean())
+
+
+def missing_codes(codes):
+    counts = np.bincount(_codes(codes), minlength=CODES)
+    return [code for code in range(CODES) if counts[code] == 0]
+
 
 def ramp_linearity(codes, minimum_per_code=8):
     """Histogram DNL and INL of codes 1 to 14 from a slow ramp that overdrives both ends.
 
-    An end code that never comes is a missing code. The code next to it then
-    takes its conversions and shows a large DNL.
+    Codes 1 and 14 are bounded by the end codes' transitions, so a record
+    without code 0 or code 15 gives no DNL at all.
     """
     values = _codes(codes)
     counts = np.bincount(values, minlength=CODES)
+    for end in (0, CODES - 1):
+        if counts[end] == 0:
+            raise MeasureError(f"code {end} never comes, so the width of code {1 if end == 0 else CODES - 2} is unknown")
     inner = counts[1:-1].astype(float)
     average = inner.mean()
     if average < minimum_per_code:

@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from . import CODES
-from .measure import MeasureError, code_errors, ramp_linearity, sndr, wakeup_time
+from .measure import MeasureError, code_errors, missing_codes, ramp_linearity, sndr, wakeup_time
 from .spicelog import read_deck_params, read_tables
-from .stimulus import code_centre
+from .stimulus import LSB, VREFL, code_centre
 
 # codes are read this far into the cycle after the edge that registers them
 READ_PHASE = 0.7
@@ -74,11 +74,11 @@ class Run:
         return first, last
 
 
-def staircase(run, settle):
-    """Level, codes and valid of each staircase level, skipping settle cycles after its edge."""
-    start, hold = run.param("tstart"), run.param("thold")
+def staircase(run):
+    """Level, codes and valid of the conversions sampled on each staircase level."""
+    start, hold, edge = run.param("tstart"), run.param("thold"), run.param("tedge")
     for level in range(CODES):
-        begin = start + level * hold + settle * run.period
+        begin = start + level * hold + edge
         first, last = run.edges_between(begin, start + (level + 1) * hold - 0.5 * run.period)
         _, codes, valid = run.conversions(first, last)
         yield level, codes, valid
@@ -86,8 +86,9 @@ def staircase(run, settle):
 
 def function(run):
     expected, observed = [], []
-    # two cycles for the source edge, the rest of the level is checked
-    for level, codes, valid in staircase(run, settle=2):
+    # every conversion sampled after the source edge is checked, the first one too,
+    # so that a latency other than LATENCY shows up at each level change
+    for level, codes, valid in staircase(run):
         # a conversion without valid counts as wrong
         observed.extend(np.where(valid, codes, (level + 1) % CODES))
         expected.extend([level] * codes.size)
@@ -104,13 +105,20 @@ def ramp_codes(run):
 
 
 def ramp(run):
+    # the end codes must be wide enough to hold the end transitions with offset
+    if run.param("vstart") > VREFL - 2 * LSB or run.param("vstop") < VREFL + (CODES + 2) * LSB:
+        raise MeasureError("the ramp must run at least 2 LSB past both ends of the range")
     codes = ramp_codes(run)
-    result = ramp_linearity(codes)
+    found = {"missing_codes": len(missing_codes(codes)), "conversions": codes.size}
+    try:
+        result = ramp_linearity(codes)
+    except MeasureError as error:
+        raise MeasureError(str(error), found) from None
     return {
         "dnl_lsb": result.worst_dnl,
+        "dnl_resolution_lsb": result.resolution,
         "inl_lsb": result.worst_inl,
-        "missing_codes": len(result.missing),
-        "conversions": codes.size,
+        **found,
     }
 
 
@@ -139,7 +147,34 @@ def dynamic(run):
     return {"sndr_db": ratio, "enob": enob}
 
 
-BENCHES = {"adc_function": function, "adc_ramp": ramp, "adc_wakeup": wakeup, "adc_dynamic": dynamic}
+def ladder_settling(folder, tolerance=0.01):
+    """Time from power-down release until every tap stays within tolerance of its final value."""
+    params = read_deck_params(Path("benches/chk_ladder.spice").read_text())
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"no ngspice log at {log}")
+    record = read_tables(log.read_text(errors="replace"))
+    time = record["time"]
+    release = params["trelease"]
+    if time[-1] < release + 100e-9:
+        raise MeasureError("the record ends less than 100 ns after the release")
+    worst, worst_tap = 0.0, 0
+    for tap in range(1, CODES):
+        name = f"v(tap{tap})"
+        if name not in record:
+            raise MeasureError(f"the log has no column {name}")
+        wave = record[name]
+        outside = np.nonzero((np.abs(wave - wave[-1]) > tolerance) & (time >= release))[0]
+        if outside.size and time[outside[-1]] > time[-1] - 50e-9:
+            raise MeasureError(f"tap {tap} is not settled 50 ns before the end of the record")
+        settle = (time[outside[-1] + 1] - release) if outside.size else 0.0
+        if settle > worst:
+            worst, worst_tap = settle, tap
+    return {"settle_ns": worst * 1e9, "slowest_tap": worst_tap}
+
+
+BENCHES = {"adc_function": function, "adc_ramp": ramp, "adc_ramp_fine": ramp, "adc_wakeup": wakeup,
+           "adc_dynamic": dynamic}
 
 
 def show_codes(folder):
@@ -148,7 +183,7 @@ def show_codes(folder):
     fclk = float(os.environ.get("SIGNOFF_FCLK", "100e6"))
     run = Run("adc_function", folder, vdd, fclk)
     print("level  vin (V)  codes (valid ones)")
-    for level, codes, valid in staircase(run, settle=0):
+    for level, codes, valid in staircase(run):
         shown = " ".join(str(code) if flag else "-" for code, flag in zip(codes, valid))
         print(f"{level:5d}  {code_centre(level):7.3f}  {shown}")
     return 0
@@ -157,8 +192,8 @@ def show_codes(folder):
 def main(argv):
     if len(argv) == 3 and argv[:2] == ["adc_function", "--codes"]:
         return show_codes(argv[2])
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m gabrine.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in [*BENCHES, "chk_ladder"]:
+        print(f"usage: python3 -m gabrine.post {{{','.join([*BENCHES, 'chk_ladder'])}}}", file=sys.stderr)
         return 2
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -168,13 +203,24 @@ def main(argv):
         print(f"post: SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_FCLK must be set ({error})", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[0]](Run(argv[0], folder, vdd, fclk))
-    except (MeasureError, OSError, ValueError) as error:
+        if argv[0] == "chk_ladder":
+            figures = ladder_settling(folder)
+        else:
+            figures = BENCHES[argv[0]](Run(argv[0], folder, vdd, fclk))
+    except MeasureError as error:
+        show(error.figures)
         print(f"post: {argv[0]}: {error}", file=sys.stderr)
         return 1
+    except (OSError, ValueError) as error:
+        print(f"post: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    show(figures)
+    return 0
+
+
+def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

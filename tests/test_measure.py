@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gabrine.measure import MeasureError, code_errors, ramp_linearity, sndr, wakeup_time
+from gabrine.measure import MeasureError, code_errors, missing_codes, ramp_linearity, sndr, wakeup_time
 
 
 def ramp_codes(counts):
@@ -64,13 +64,19 @@ def test_garbled_codes_fail(codes):
         ramp_linearity(codes)
 
 
-def test_missing_top_code_moves_into_code_14():
+@pytest.mark.parametrize("end, neighbour", [(15, 14), (0, 1)])
+def test_missing_end_code_gives_no_dnl(end, neighbour):
     counts = [20] * 16
-    counts[14] = 40
-    counts[15] = 0
-    result = ramp_linearity(ramp_codes(counts))
-    assert result.missing == [15]
-    assert result.dnl[13] == pytest.approx(40 / (300 / 14) - 1)
+    counts[neighbour] = 40
+    counts[end] = 0
+    with pytest.raises(MeasureError, match=f"code {end} never comes"):
+        ramp_linearity(ramp_codes(counts))
+    assert missing_codes(ramp_codes(counts)) == [end]
+
+
+def test_resolution_is_one_conversion_per_code():
+    assert ramp_linearity(ramp_codes([20] * 16)).resolution == pytest.approx(0.05)
+    assert ramp_linearity(ramp_codes([100] * 16)).resolution == pytest.approx(0.01)
 
 
 def test_too_short_ramp_fails():

@@ -1,0 +1,115 @@
+import pytest
+
+from gabrine import post
+from gabrine.measure import MeasureError
+import numpy as np
+
+from synthetic import ROOT, converter_log, deck_params, ramp_input, staircase_input, table_log, write_run
+
+VDD = 1.8
+FCLK = 100e6
+
+
+def staircase_run(tmp_path, **options):
+    params = deck_params("adc_function")
+    stop = params["tstart"] + 16 * params["thold"] + 30e-9
+    write_run(tmp_path, converter_log(params, staircase_input(params), stop, **options))
+    return post.Run("adc_function", tmp_path, VDD, FCLK, root=ROOT)
+
+
+def ramp_run(tmp_path, **options):
+    params = deck_params("adc_ramp")
+    stop = params["tstart"] + params["tramp"] + 40e-9
+    write_run(tmp_path, converter_log(params, ramp_input(params), stop, **options))
+    return post.Run("adc_ramp", tmp_path, VDD, FCLK, root=ROOT)
+
+
+def test_staircase_at_the_stated_latency_has_no_errors(tmp_path):
+    figures = post.function(staircase_run(tmp_path, latency=2))
+    assert figures["code_errors"] == 0
+    assert figures["checked_codes"] == 16 * 8
+
+
+@pytest.mark.parametrize("latency", [1, 3, 4])
+def test_staircase_catches_a_wrong_latency(tmp_path, latency):
+    figures = post.function(staircase_run(tmp_path, latency=latency))
+    assert figures["code_errors"] >= 15 * min(abs(latency - 2), 2)
+
+
+def test_staircase_catches_swapped_code_bits(tmp_path):
+    figures = post.function(staircase_run(tmp_path, bits=(1, 0, 2, 3)))
+    # codes whose two low bits differ read wrong: 1, 2, 5, 6, 9, 10, 13 and 14
+    assert figures["code_errors"] == 8 * 8
+
+
+def test_staircase_without_valid_is_all_wrong(tmp_path):
+    figures = post.function(staircase_run(tmp_path, valid_from=1.0))
+    assert figures["code_errors"] == figures["checked_codes"]
+
+
+def test_log_without_a_valid_column_fails(tmp_path):
+    with pytest.raises(MeasureError, match="valid"):
+        staircase_run(tmp_path, columns=("v(code0)", "v(code1)", "v(code2)", "v(code3)"))
+
+
+def test_ideal_ramp(tmp_path):
+    figures = post.ramp(ramp_run(tmp_path))
+    assert figures["missing_codes"] == 0
+    assert figures["dnl_resolution_lsb"] == pytest.approx(0.05)
+    assert figures["dnl_lsb"] <= figures["dnl_resolution_lsb"] + 1e-9
+    assert figures["conversions"] == 400
+
+
+def test_ramp_without_valid_fails(tmp_path):
+    with pytest.raises(MeasureError, match="without valid"):
+        post.ramp(ramp_run(tmp_path, valid_from=1e-6))
+
+
+def test_ramp_without_the_top_code_prints_no_dnl(tmp_path, monkeypatch, capsys):
+    ramp_run(tmp_path, top_code=14)
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_FCLK", str(FCLK))
+    assert post.main(["adc_ramp"]) == 1
+    printed = capsys.readouterr()
+    assert "dnl_lsb" not in printed.out
+    assert "missing_codes = 1" in printed.out
+    assert "code 15 never comes" in printed.err
+
+
+def test_fine_ramp_resolves_a_hundredth(tmp_path):
+    params = deck_params("adc_ramp_fine")
+    stop = params["tstart"] + params["tramp"] + 40e-9
+    write_run(tmp_path, converter_log(params, ramp_input(params), stop))
+    figures = post.ramp(post.Run("adc_ramp_fine", tmp_path, VDD, FCLK, root=ROOT))
+    assert figures["dnl_resolution_lsb"] == pytest.approx(0.01)
+    assert figures["conversions"] == 2000
+
+
+def ladder_log(tmp_path, tau, end=500e-9):
+    release = deck_params("chk_ladder")["trelease"]
+    times = np.arange(0.0, end, 0.1e-9)
+    columns = {}
+    for tap in range(1, 16):
+        final = 0.7 + tap * 0.05
+        start = 0.7 if tap < 8 else 1.5
+        decay = np.exp(-np.clip(times - release, 0, None) / tau)
+        columns[f"v(tap{tap})"] = final + (start - final) * decay
+    write_run(tmp_path, table_log(times, columns))
+
+
+def test_ladder_settling_of_a_known_time_constant(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    ladder_log(tmp_path, tau=5e-9)
+    figures = post.ladder_settling(tmp_path)
+    # tap 8 starts 0.4 V from its final value, the farthest of all
+    assert figures["slowest_tap"] == 8
+    assert figures["settle_ns"] == pytest.approx(5 * np.log(0.4 / 0.01), abs=0.15)
+
+
+def test_ladder_that_never_settles_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    ladder_log(tmp_path, tau=100e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        post.ladder_settling(tmp_path)

@@ -53,6 +53,8 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 |---|---|
 | `make demo` | Runs the whole converter on transistors at tt over a staircase of the sixteen code centres and prints the codes read at each level. |
 | `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`). |
+| `make checks` | Runs the block checks behind the datasheet's timing figures (chk_clock and chk_ladder) at the four corners. Not part of CI, a few minutes. |
+| `make fine-ramp` | Runs the ramp at 100 conversions per LSB at tt and ss_cold over the dnl row's four mismatch samples (benches/fine_ramp.toml). Not part of CI, about an hour of one core per run. `JOBS=N` sets the parallel runs (3 by default). |
 
 `signoff sim signoff/gabrine.toml BENCH --corner tt` runs one bench at one corner while designing.
 
@@ -62,7 +64,7 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
 | rtl/ | The encoder and its d_cosim wrapper |
-| benches/ | ngspice decks, one per bench |
+| benches/ | ngspice decks, one per bench, and the fine ramp's configuration |
 | gabrine/ | Python stimulus, measurements and the benches' post-processing |
 | tests/ | pytest known-answer tests, with cases/ and faults/ |
 | signoff/ | The sign-off configuration, the copy of the locked limits and the pending list |

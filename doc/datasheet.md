@@ -18,15 +18,40 @@ Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. I
 
 Code k means vrefl + k·LSB ≤ vin < vrefl + (k+1)·LSB, with LSB = (vrefh − vrefl)/16 = 50 mV. Tap k of the ladder sits on the transition from code k−1 to code k.
 
-Each comparator samples vin on the rising edge of its clock leaf, which follows the pin clock by 0.34 to 0.58 ns over the corners. The first-stage precharge is released 0.37 ns (ff_hot) to 0.69 ns (ss_hot) after the tail turns on, so vin has mostly recovered from the turn-on charge of the fifteen input pairs before integration starts. The decision reaches the SR latch within 2.5 ns at 5 mV overdrive. The encoder registers the thermometer code on the falling edge, copies it on the next rising edge, removes single bubbles with a three-input majority filter and counts the ones. The code appears two clock cycles after the sampling edge.
+Each comparator samples vin on the rising edge of its clock leaf, which follows the pin clock by 0.28 to 0.47 ns over the corners. The first-stage precharge is released 0.37 ns (ff_hot) to 0.69 ns (ss_hot) after the tail turns on, so vin has mostly recovered from the turn-on charge of the fifteen input pairs before integration starts. The decision reaches the SR latch within 2.5 ns at 5 mV overdrive. The encoder registers the thermometer code on the falling edge, copies it on the next rising edge, removes single bubbles with a three-input majority filter and counts the ones. The code appears two clock cycles after the sampling edge.
 
 | Timing | Value |
 |---|---|
 | Latency, sampling edge to code | 2 cycles |
-| Pin clock to comparator clock | 0.34 to 0.58 ns |
+| Pin clock to comparator clock, sampling edge | 0.28 to 0.47 ns |
+| clk to clkb, sampling edge | 2 ps or less, 11 ps at ff_hot |
 | Slice-to-slice clock skew | 0 ps in the schematic (one trunk net) |
+| Comparator clock edges, 10 to 90% | clk rise 78 to 121 ps, clkb fall 69 to 99 ps |
 
-The clock-leaf delays and skew come from the clock block's own testbench (plain ngspice at the four corners, leaves loaded with 28 fF and 18 fF, no mismatch). The precharge release times come from the cmp_delay fixture at the four corners with the internal clkd node probed. The ladder settling time comes from the ladder's own testbench (pd held 300 ns, every tap loaded with 23 fF). None of these checking runs is part of CI. The converter rows that cover the same behaviour (decision_delay, wakeup, first_valid_code) are run in CI.
+Only the sampling edge of the comparator clocks is sharp. The reset edges (clk falling, clkb rising) take 230 to 390 ps and arrive 0.86 to 1.36 ns after the falling pin edge, which leaves more than 3.5 ns of reset.
+
+The precharge release times come from the cmp_delay fixture at the four corners with the internal clkd node probed, outside CI. The other block figures come from the checking benches below. The converter rows that cover the same behaviour (decision_delay, wakeup, first_valid_code) are run in CI.
+
+### Block checks
+
+Each figure was run by `make checks` (`signoff sim signoff/gabrine.toml chk_clock chk_ladder --corner tt,ss_hot,ss_cold,ff_hot`) on the schematic without mismatch. chk_clock loads every clk leaf with 40 fF and every clkb leaf with 20 fF of slice pin and 3 fF of wire, and clk_logic with 83 fF. chk_ladder loads every tap with 23 fF and holds pd high for 300 ns.
+
+| Figure | Bench | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Pin clock to clk leaf, sampling edge (leaf_delay_ns) | chk_clock | 0.32 ns | 0.46 ns | 0.47 ns | 0.28 ns |
+| Pin clock to clk leaf, reset edge (reset_delay_ns) | chk_clock | 0.90 ns | 1.23 ns | 1.36 ns | 0.86 ns |
+| clk rising to clkb falling (clkb_skew_ps) | chk_clock | 1.6 ps | 0.1 ps | 0.4 ps | 10.7 ps |
+| Slice 1 to slice 15 (slice_skew_ps) | chk_clock | 0 ps | 0 ps | 0 ps | 0 ps |
+| clk rise, 10 to 90% (trise) | chk_clock | 87 ps | 114 ps | 121 ps | 78 ps |
+| clkb fall (tfall_b) | chk_clock | 74 ps | 99 ps | 92 ps | 69 ps |
+| clk fall (tfall) | chk_clock | 233 ps | 313 ps | 289 ps | 243 ps |
+| clkb rise (trise_b) | chk_clock | 273 ps | 372 ps | 394 ps | 240 ps |
+| Clock block power, running (block_power_mw) | chk_clock | 0.59 mW | 0.48 mW | 0.47 mW | 0.77 mW |
+| of which drivers and wires, pins subtracted (tree_power_mw) | chk_clock | 0.28 mW | 0.23 mW | 0.22 mW | 0.39 mW |
+| Clock block current in power-down, pin clock running (leakage_na) | chk_clock | 4.8 nA | 4.2 nA | 3.5 nA | 18.8 nA |
+| Ladder switch on-resistance (switch_ohm) | chk_ladder | 7.7 Ω | 11.7 Ω | 8.1 Ω | 7.7 Ω |
+| Ladder current (ladder_ua) | chk_ladder | 342 µA | 297 µA | 309 µA | 388 µA |
+| Worst tap within 10 mV after pd release (settle_ns) | chk_ladder | 19.8 ns | 24.1 ns | 23.6 ns | 16.6 ns |
 
 ## Power-down and wake-up
 
