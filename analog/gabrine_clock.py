@@ -176,7 +176,7 @@ def build():
     sheet.driver("trunk_clk", "clk_logic", STAGES["logic"], "38 encoder flip-flops and wire, 83 fF")
 
     sheet.column("leaf drivers")
-    sheet.text("clkb leaves: 20 fF slice and 3 fF wire each, fall 90 ps at ss", sheet.x - 60, -100)
+    sheet.text("clkb leaves: 20 fF slice and 3 fF wire each, fall 100 ps at ss", sheet.x - 60, -100)
     for i in range(1, SLICES + 1):
         sheet.driver("trunk_clkb", f"clkb_slice{i}", STAGES["leaf_clkb"])
 
