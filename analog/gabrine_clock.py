@@ -27,7 +27,9 @@ STAGES = {
     "trunk_clkb": ((5, 2, 3), (1.5, 2, 1)),
     "leaf_clk": ((4, 2, 3), (1.5, 2, 1)),
     "leaf_clkb": ((2, 1, 1), (2.5, 2, 1)),
-    "logic": ((5, 2, 2), (1.5, 2, 2)),
+    # half this leaf gave clk_logic an edge slow enough that the benches' Icarus
+    # shim reported time reversal at ss_hot
+    "logic": ((5, 2, 4), (1.5, 2, 4)),
 }
 # pass gate nmos and pmos width and fingers; it sets clkb's sampling edge onto clk's
 PASS = (2, 2, 1)

@@ -24,11 +24,11 @@ Each comparator samples vin on the rising edge of its clock leaf, which follows 
 |---|---|
 | Latency, sampling edge to code | 2 cycles |
 | Pin clock to comparator clock, sampling edge | 0.28 to 0.47 ns |
-| clk to clkb, sampling edge | 2 ps or less, 11 ps at ff_hot |
+| clk to clkb, sampling edge | 5 ps, 14 ps at ff_hot |
 | Slice-to-slice clock skew | 0 ps in the schematic (one trunk net) |
-| Comparator clock edges, 10 to 90% | clk rise 78 to 121 ps, clkb fall 69 to 99 ps |
+| Comparator clock edges, 10 to 90% | clk rise 79 to 121 ps, clkb fall 69 to 99 ps |
 
-Only the sampling edge of the comparator clocks is sharp. The reset edges (clk falling, clkb rising) take 230 to 390 ps and arrive 0.86 to 1.36 ns after the falling pin edge, which leaves more than 3.5 ns of reset.
+Only the sampling edge of the comparator clocks is sharp. The reset edges (clk falling, clkb rising) take 240 to 390 ps and arrive 0.88 to 1.40 ns after the falling pin edge, which leaves more than 3.5 ns of reset.
 
 The precharge release times come from the cmp_delay fixture at the four corners with the internal clkd node probed, outside CI. The other block figures come from the checking benches below. The converter rows that cover the same behaviour (decision_delay, wakeup, first_valid_code) are run in CI.
 
@@ -38,17 +38,17 @@ Each figure was run by `make checks` (`signoff sim signoff/gabrine.toml chk_cloc
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Pin clock to clk leaf, sampling edge (leaf_delay_ns) | chk_clock | 0.32 ns | 0.46 ns | 0.47 ns | 0.28 ns |
-| Pin clock to clk leaf, reset edge (reset_delay_ns) | chk_clock | 0.90 ns | 1.23 ns | 1.36 ns | 0.86 ns |
-| clk rising to clkb falling (clkb_skew_ps) | chk_clock | 1.6 ps | 0.1 ps | 0.4 ps | 10.7 ps |
+| Pin clock to clk leaf, sampling edge (leaf_delay_ns) | chk_clock | 0.33 ns | 0.47 ns | 0.47 ns | 0.28 ns |
+| Pin clock to clk leaf, reset edge (reset_delay_ns) | chk_clock | 0.92 ns | 1.26 ns | 1.40 ns | 0.88 ns |
+| clk rising to clkb falling (clkb_skew_ps) | chk_clock | 5.0 ps | 4.8 ps | 4.9 ps | 13.5 ps |
 | Slice 1 to slice 15 (slice_skew_ps) | chk_clock | 0 ps | 0 ps | 0 ps | 0 ps |
-| clk rise, 10 to 90% (trise) | chk_clock | 87 ps | 114 ps | 121 ps | 78 ps |
+| clk rise, 10 to 90% (trise) | chk_clock | 88 ps | 116 ps | 121 ps | 79 ps |
 | clkb fall (tfall_b) | chk_clock | 74 ps | 99 ps | 92 ps | 69 ps |
-| clk fall (tfall) | chk_clock | 233 ps | 313 ps | 289 ps | 243 ps |
+| clk fall (tfall) | chk_clock | 240 ps | 322 ps | 299 ps | 250 ps |
 | clkb rise (trise_b) | chk_clock | 273 ps | 372 ps | 394 ps | 240 ps |
-| Clock block power, running (block_power_mw) | chk_clock | 0.59 mW | 0.48 mW | 0.47 mW | 0.77 mW |
-| of which drivers and wires, pins subtracted (tree_power_mw) | chk_clock | 0.28 mW | 0.23 mW | 0.22 mW | 0.39 mW |
-| Clock block current in power-down, pin clock running (leakage_na) | chk_clock | 4.8 nA | 4.2 nA | 3.5 nA | 18.8 nA |
+| Clock block power, running (block_power_mw) | chk_clock | 0.60 mW | 0.49 mW | 0.47 mW | 0.78 mW |
+| of which drivers and wires, pins subtracted (tree_power_mw) | chk_clock | 0.29 mW | 0.23 mW | 0.22 mW | 0.40 mW |
+| Clock block current in power-down, pin clock running (leakage_na) | chk_clock | 4.8 nA | 4.2 nA | 3.5 nA | 18.9 nA |
 | Ladder switch on-resistance (switch_ohm) | chk_ladder | 7.7 Ω | 11.7 Ω | 8.1 Ω | 7.7 Ω |
 | Ladder current (ladder_ua) | chk_ladder | 342 µA | 297 µA | 309 µA | 388 µA |
 | Worst tap within 10 mV after pd release (settle_ns) | chk_ladder | 19.8 ns | 24.1 ns | 23.6 ns | 16.6 ns |
@@ -85,7 +85,7 @@ After the clock tree was lightened, the encoder loads were added to the core and
 
 The transistor-level converter also reads 23.6 dB SNDR (3.6 ENOB) from 64 coherent conversions of a full-scale 48.4 MHz tone at tt, and leaves 10 mV·ns of error on vin 1 to 2 ns after each clock edge (adc_dynamic, tt, figures sndr_db and vin_error_mv_ns, judged by no row).
 
-Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone. The encoder runs as RTL in these runs, so its share of power and power-down current is not yet included. The clock block alone draws 0.59 mW at tt with the planned comparator's pin loads (40 fF per clk leaf, 20 fF per clkb leaf), of which 0.28 mW goes into its own drivers and wires and the rest into the pins (chk_clock, tt). Offset is the sigma of 30 fixed-seed mismatch samples of one slice, with the reference through an 800 Ω and 4 pF tap equivalent and vin loaded by fourteen more input gates.
+Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone. The encoder runs as RTL in these runs, so its share of power and power-down current is not yet included. The clock block alone draws 0.60 mW at tt with the planned comparator's pin loads (40 fF per clk leaf, 20 fF per clkb leaf), of which 0.29 mW goes into its own drivers and wires and the rest into the pins (chk_clock, tt). Offset is the sigma of 30 fixed-seed mismatch samples of one slice, with the reference through an 800 Ω and 4 pF tap equivalent and vin loaded by fourteen more input gates.
 
 ## Area
 

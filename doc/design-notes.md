@@ -16,8 +16,8 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Leakage in power-down.** pfet_01v8 at L = 0.15 µm leaks about 48 nA per µm at ff_hot, so the held-off leaf drivers alone drew 9.8 µA. Every PMOS in the block is pfet_01v8_hvt, and the block draws 5.5 nA in power-down.
 - **Slow leaf edges.** The first cut had 210 ps edges at tt with a 2:1 PMOS to NMOS ratio and weak trunk drivers. A ratio near 3:1 and stronger drivers give 70 to 103 ps over the corners.
 - **clk to clkb skew.** With the clkb trunk delayed by a pass gate alone, clk and clkb were 32 ps apart at ss_cold. A weak cross-coupled inverter pair between the two trunks held them within 9 ps for 28 µW. The pair was as large as a trunk driver and has since been removed (see the next note).
-- **Tree power with the new slice loads.** Loaded with 40 fF per clk leaf, 20 fF per clkb leaf and 83 fF on clk_logic, the first cut's tree drew 0.73 mW at tt, of which 0.31 mW charges the pins and 0.41 mW went into its own drivers and wires, and its clk leaves rose in 138 ps at ss_cold. Every stage had been sized for both edges. Now only the sampling edge (clk rising, clkb falling) is fast. In each stage the device that drives it is sized and its partner is small, and the cross-coupled pair is gone. The drivers and wires draw 0.28 mW at tt, clk rises in 121 ps and clkb falls in 92 ps at ss_cold, and the reset edges take 230 to 390 ps. The leaf PMOS sets most of the rest at about 0.6 µW per µm of width (15 leaves). A 15 µm leaf PMOS gives a 104 ps rise at ss_cold for 0.31 mW, and a 10 µm one 140 ps for 0.27 mW.
-- **clkb's sampling edge without the pair.** With the pair removed, the pass gate and the trunk_clkb PMOS set where clkb falls. An 8 µm trunk_clkb PMOS left clkb 49 ps late at tt and 102 ps late at ss_cold, and a 16 µm one left it 22 ps early. A smaller pass gate (2 µm NMOS and PMOS) made the clkb path follow the clk path over the corners, and a 15 µm trunk_clkb PMOS puts the two edges within 2 ps at tt, ss_hot and ss_cold and 11 ps at ff_hot.
+- **Tree power with the new slice loads.** Loaded with 40 fF per clk leaf, 20 fF per clkb leaf and 83 fF on clk_logic, the first cut's tree drew 0.73 mW at tt, of which 0.31 mW charges the pins and 0.41 mW went into its own drivers and wires, and its clk leaves rose in 138 ps at ss_cold. Every stage had been sized for both edges. Now only the sampling edge (clk rising, clkb falling) is fast. In each stage the device that drives it is sized and its partner is small, and the cross-coupled pair is gone. The drivers and wires draw 0.29 mW at tt, clk rises in 121 ps and clkb falls in 92 ps at ss_cold, and the reset edges take 240 to 390 ps. The leaf PMOS sets most of the rest at about 0.6 µW per µm of width (15 leaves). A 15 µm leaf PMOS gives a 104 ps rise at ss_cold for 0.31 mW, and a 10 µm one 140 ps for 0.27 mW.
+- **clkb's sampling edge without the pair.** With the pair removed, the pass gate and the trunk_clkb PMOS set where clkb falls. An 8 µm trunk_clkb PMOS left clkb 49 ps late at tt and 102 ps late at ss_cold, and a 16 µm one left it 22 ps early. A smaller pass gate (2 µm NMOS and PMOS) made the clkb path follow the clk path over the corners, and a 15 µm trunk_clkb PMOS put the two edges within 2 ps at tt, ss_hot and ss_cold and 11 ps at ff_hot. The larger clk_logic leaf (see Benches) loads trunk_clk a little more, so the final tree holds them within 5 ps, and 14 ps at ff_hot.
 - **pfet_01v8_hvt at W = 4 µm, nf = 2.** The leaf and trunk_clkb PMOS use this geometry. It was run at all four corners before it joined the generator's list.
 
 ## Comparator and latch
@@ -44,6 +44,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Ramp that stopped short of code 15 (R14).** The ramp ran from 0.675 to 1.525 V, so where the top transition lay above 1.525 V code 15 never came and code 14 held the rest of the record. The histogram still gave a DNL figure (0.48 LSB at ss_cold, sample 3). The ramp now runs from 0.6 to 1.6 V (2 LSB past each end, 400 conversions at 20 per LSB), a record without code 0 or code 15 gives no DNL and fails, and the resolution of the figure (one conversion per code, 0.05 LSB) is printed beside it as dnl_resolution_lsb.
 - **Staircase blind to latency (R15).** The staircase check skipped two cycles after each source edge, so a code arriving one or two cycles later than the stated two cycles still read right on every checked conversion. Every conversion sampled after the source edge is now checked, and known-answer tests on synthetic records show that a latency of 1, 3 or 4 cycles, swapped code bits and a missing valid all give code errors.
 - **Power-down current read as unmeasured.** At ss_cold the converter draws 1.6 nA in power-down, printed as 0.0016 µA, which the sign-off command reads as a figure that lacks its unit prefix. adc_powerdown lists pd_current_ua under as_printed.
+- **Time reversal in the Icarus shim after the tree was lightened.** With clk_logic driven by a 10/3 µm leaf into its 83 fF, adc_dynamic stopped at ss_hot with 35 "time reversal" errors from the Icarus shim, each about 0.53 ns after a rising pin edge, where clk_logic crosses the bridge threshold (2 at ss_cold, none at tt and ff_hot). `.options interp` did not change this, and a 0.1 ns largest step made it worse (74). The clk_logic leaf is now 20/6 µm, as in the first cut, and adc_dynamic runs clean at ss_hot. Bridge and co-simulation delays of 1 ps instead of 10 ps also ran clean for the half of the record that was simulated.
 - **Measures on the print grid (R13).** `.options interp` put every .meas of adc_dynamic on its 1 ns print grid, locked to the clock phase, and power read 18% low. adc_dynamic runs without it. The decks that only print codes for the post script keep it, because it keeps their logs small and no .meas reads from them.
 
 - **Time reversal in d_cosim.** With `xtrtol=7` (trtol back to 7 for XSPICE devices) the converter benches ran about a third faster, but the Icarus shim then reported "time reversal" after rejected timepoints and ngspice flagged the runs as failed. The option is not used.
