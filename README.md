@@ -30,18 +30,18 @@ Every figure below comes from the schematic with the estimated wire loads, run b
 | offset_sigma, 0.75 to 1.45 V | 5 mV | 8.2 mV | ss_cold, 1.45 V (6.6 mV at best) | cmp_offset, 30 samples | pending |
 | offset_sigma_stretch | 3 mV | 8.2 mV | ss_cold, 1.45 V | cmp_offset, 30 samples | stretch, missed |
 | decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 2.36 ns | ss_hot (2.00 ns at ss_cold) | cmp_delay | met |
-| kickback, peak on any tap | 12 mV | KICK_ROW | adc_dynamic | met |
-| power, full-scale 48.4 MHz tone | 2 mW | 1.54 mW, analog blocks only | tt | adc_dynamic | met (encoder share pending) |
+| kickback, peak on any tap | 12 mV | 2.9 mV | ff_hot (2.4 mV at tt, 2.1 at ss_hot, 2.0 at ss_cold) | adc_dynamic | met |
+| power, full-scale 48.4 MHz tone | 2 mW | 1.55 mW, analog blocks only | tt | adc_dynamic | met (encoder share pending) |
 | wakeup, vin 1.1 V | 100 ns | 75 ns | every corner | adc_wakeup | met |
 | wakeup_span, vin 0.925 and 1.325 V | 100 ns | 75 ns | every corner | adc_wakeup | met |
 | first_valid_code | 1 LSB | 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup | met |
-| pd_current, clock running | 10 µA | 3.9 µA, analog blocks only | ff_hot (9.1 nA at tt, 1.6 nA at ss_cold) | adc_powerdown | met (encoder share pending) |
+| pd_current, clock running | 10 µA | 3.9 µA, analog blocks only | ff_hot (15 nA at tt) | adc_powerdown | met (encoder share pending) |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
 
-After the clock tree was lightened, the encoder loads were added to the core and the measures of adc_dynamic moved to true time points, the rows function_tt, power, kickback and pd_current were run again with `signoff sim signoff/gabrine.toml BENCH --corner CORNER` (function_tt and power at tt, pd_current at tt and ss_cold, kickback at every corner). The other figures are from the first full run. The ramp now runs from 0.6 to 1.6 V, and a record without code 0 or code 15 gives no DNL, so the dnl and missing_codes rows must be run again at every corner. At tt without mismatch the new ramp gives 0.057 LSB with a resolution of ±0.05 LSB (adc_ramp, tt, `--samples 0`).
+After the clock tree was lightened, the encoder loads were added to the core and the measures of adc_dynamic moved to true time points, the rows function_tt, power, kickback and pd_current were run again with `signoff sim signoff/gabrine.toml BENCH --corner CORNER` (power and pd_current at tt and kickback at every corner on the final tree, function_tt with the clk_logic leaf at half its final size). The other figures are from the first full run. The ramp now runs from 0.6 to 1.6 V, and a record without code 0 or code 15 gives no DNL, so the dnl and missing_codes rows must be run again at every corner. At tt without mismatch the new ramp gives 0.057 LSB with a resolution of ±0.05 LSB (adc_ramp, tt, `--samples 0`, clk_logic leaf at half its final size).
 
 The transistor-level converter also reads 23.6 dB SNDR (3.6 ENOB) from 64 coherent conversions of a full-scale 48.4 MHz tone at tt, and leaves 10 mV·ns of error on vin 1 to 2 ns after each clock edge (adc_dynamic, tt, figures sndr_db and vin_error_mv_ns, judged by no row).
 

@@ -36,7 +36,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Codes one to three low over the staircase (R2 in practice).** The first whole-converter run at tt read every code from 1 LSB low at the bottom to 3 LSB low at the top, with the slice figures all in order. A fifteen-slice fixture with DC taps (vin 1.125 V through 200 Ω) showed why. The fifteen 6 µm² pairs pulled vin down by 150 mV at the tail's turn-on, and vin was still 40 mV low when the precharge released 0.25 ns later. The slices that decide early then drop their pair's drain into triode, which draws a second charge from vin, so vin sat 40 to 50 mV low through the whole integration. The single-slice benches see one fifteenth of this. The pair is now 3/0.5 µm (a quarter of the gate area) and the precharge release is about twice as late, which leaves vin 9 to 17 mV low during integration (0.775 to 1.425 V, tt), and the second-stage tail is 2/0.15 µm to win back the delay. The cost is offset, listed under signoff/pending.
 - **Top codes one low at ss_cold (open).** With the smaller pair every corner converts the staircase but ss_cold, where codes 12 to 15 read one low and one mismatch sample never reaches code 15. At 1.62 V and -40 C the top slices still see vin 15 to 20 mV low during integration, and the pair at the 1.45 V tap has little drain headroom, so the decision leans towards the tap. A standard-Vt pair of the same area fixed code 12 but stretched the decision at the 0.75 V tap to 3.6 ns (ss_hot) and 4.9 ns (ss_cold). The row stays in signoff/pending.
 - **Sampling the inputs onto the pair's gates.** A transmission gate and a 200 fF MIM capacitor on each input, opened at the clock edge, kept vin clean but let the floating gates droop by 50 mV when the tail turned on. The decision took 3.45 ns at ss_hot and did not finish at ss_cold. Not used.
-- **Encoder loads below the next stage (R16).** clk_logic carried 15 fF in the core against the encoder's 38 flip-flops. Until the routed encoder replaces the RTL, the core loads clk_logic with 83 fF (100 µm of wire and 38 CLK pins of sky130_fd_sc_hd__dfrtp_1 or dfrtn_1 at 1.79 fF, from the kit's tt Liberty) and each thermometer line with 9.5 fF (50 µm of wire and one D pin at 1.98 fF). With these loads and the lighter clock tree the converter draws 1.54 mW at tt on true time points (adc_dynamic), against 1.66 mW for the first cut.
+- **Encoder loads below the next stage (R16).** clk_logic carried 15 fF in the core against the encoder's 38 flip-flops. Until the routed encoder replaces the RTL, the core loads clk_logic with 83 fF (100 µm of wire and 38 CLK pins of sky130_fd_sc_hd__dfrtp_1 or dfrtn_1 at 1.79 fF, from the kit's tt Liberty) and each thermometer line with 9.5 fF (50 µm of wire and one D pin at 1.98 fF). With these loads and the lighter clock tree the converter draws 1.55 mW at tt on true time points (adc_dynamic), against 1.66 mW for the first cut.
 - **Native switches for headroom at the top tap.** nfet_03v3_nvt series switches raised the offset sigma at 1.45 V and ss_hot to 6.4 mV (12 samples). Not used.
 
 ## Benches
@@ -45,6 +45,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Staircase blind to latency (R15).** The staircase check skipped two cycles after each source edge, so a code arriving one or two cycles later than the stated two cycles still read right on every checked conversion. Every conversion sampled after the source edge is now checked, and known-answer tests on synthetic records show that a latency of 1, 3 or 4 cycles, swapped code bits and a missing valid all give code errors.
 - **Power-down current read as unmeasured.** At ss_cold the converter draws 1.6 nA in power-down, printed as 0.0016 µA, which the sign-off command reads as a figure that lacks its unit prefix. adc_powerdown lists pd_current_ua under as_printed.
 - **Time reversal in the Icarus shim after the tree was lightened.** With clk_logic driven by a 10/3 µm leaf into its 83 fF, adc_dynamic stopped at ss_hot with 35 "time reversal" errors from the Icarus shim, each about 0.53 ns after a rising pin edge, where clk_logic crosses the bridge threshold (2 at ss_cold, none at tt and ff_hot). `.options interp` did not change this, and a 0.1 ns largest step made it worse (74). The clk_logic leaf is now 20/6 µm, as in the first cut, and adc_dynamic runs clean at ss_hot. Bridge and co-simulation delays of 1 ps instead of 10 ps also ran clean for the half of the record that was simulated.
+- **Ramp run time (R20).** At tt with the first cut's clock tree, `.options klu` ran the 4 µs ramp in 1594 s of analysis time against 2258 s without it, and all 411 conversions of the record were unchanged, so adc_ramp keeps it. With the lightened tree and the half-size clk_logic leaf the same ramp took 2258 s with klu, so the slow reset edges cost simulation time. The full-size clk_logic leaf cut adc_dynamic at tt from 519 s to 465 s, and the ramp has not been timed again with it.
 - **Measures on the print grid (R13).** `.options interp` put every .meas of adc_dynamic on its 1 ns print grid, locked to the clock phase, and power read 18% low. adc_dynamic runs without it. The decks that only print codes for the post script keep it, because it keeps their logs small and no .meas reads from them.
 
 - **Time reversal in d_cosim.** With `xtrtol=7` (trtol back to 7 for XSPICE devices) the converter benches ran about a third faster, but the Icarus shim then reported "time reversal" after rejected timepoints and ngspice flagged the runs as failed. The option is not used.
