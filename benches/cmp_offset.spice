@@ -6,8 +6,8 @@ cmp_offset: slice offset among fourteen clocked neighbours, coarse then fine sta
 .include $ROOT/benches/slice_fixture.spice
 
 .param period={1/fclk} tfirst={period/2}
-.param settle=2 coarse=2.5m fine=0.25m nfine=12
-.param start={vcm-17.5m} step={coarse} nstep=14
+.param settle=2 coarse=4m fine=0.25m
+.param start={vcm-30m} step={coarse} nstep=15
 .param tstop={(settle+nstep+1)*period}
 
 * one step per cycle, a quarter period before each rising edge
@@ -44,7 +44,7 @@ let fine = 0.25e-3
 let low = vcoarse - coarse - fine
 alterparam start=$&low
 alterparam step=$&fine
-alterparam nstep=12
+alterparam nstep=18
 reset
 run
 meas tran tfine when v(q_dut)=$half rise=1 td=$after

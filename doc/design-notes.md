@@ -34,7 +34,7 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Second-stage crowbar after the late release.** With its tail on clkb the second stage drew current from the clock edge until fn and fp fell, because the fn/fp-driven resets held both outputs low against the tail. That cost 334 fJ of 1257 fJ per conversion at tt (cmp_energy with a per-device breakdown). The tail is now gated by the delay chain's first node, so it turns on with the release. It drew 224 fJ then, and the decision at ss_hot moved from 2.04 to 2.05 ns.
 - **Clamp gates on the delayed clock.** Four 6/0.35 µm clamps put about 70 fF on clkd, 174 fJ per conversion through the delay chain's output stage and 186 fJ of drain refill. A weaker output NMOS in the delay chain saved nothing, since the charge is the clamp gates' and not crowbar. The clamps are 4/0.35 µm now (128 and 164 fJ), with the clocked tail at 1/0.5 µm, which keeps its on-resistance and quarters its gate. The slice then drew 1063 fJ and decided in 2.06 ns at ss_cold.
 - **Second-stage tail against delay.** With the 4/0.35 µm clamps a 2/0.15 µm tail gave 879 fJ at tt and a 1/0.15 µm tail 826 fJ, but the decision at ss_hot went to 2.20 ns (2.05 ns with 2/0.15 µm, taken with the 6/0.35 µm clamps). It is 1.5/0.15 µm.
-- **Mid taps pulled low by early releases.** With the tap gate of the study (pfet_01v8 3/0.15 µm and a pfet_01v8_lvt 0.55/0.35 µm), tap 8 moved by -15.4 mV at ss_hot and -13.2 mV at ff_hot, with taps 1 and 2 at -10 to -11 mV at ff_hot (adc_transitions). ss_cold stayed within 6.4 mV (tap 15). Slices at the low and middle taps that release early fire their state-driven compensation while tap 8 still integrates. The low-Vt tap gate is now 0.42/0.5 µm, and the clock-edge compensation device 2/0.5 µm, since it lifted vin ahead of the earliest releases at ff_hot.
+- **Mid taps pulled low by early releases.** With the tap gate of the study (pfet_01v8 3/0.15 µm and a pfet_01v8_lvt 0.55/0.35 µm), tap 8 moved by -15.4 mV at ss_hot and -13.2 mV at ff_hot, with taps 1 and 2 at -10 to -11 mV at ff_hot (adc_transitions). ss_cold stayed within 6.4 mV (tap 15). Slices at the low and middle taps that release early fire their state-driven compensation while tap 8 still integrates. The low-Vt tap gate is now 0.42/0.5 µm, and the clock-edge compensation device 2/0.5 µm, since it lifted vin ahead of the earliest releases at ff_hot. That brought ff_hot to 5.8 mV and tap 8 at ss_hot to -13.4 mV, but moved taps 14 and 15 at ss_cold from +3.6 and +6.4 mV to +9.7 and +10.4 mV, so the clock-edge device trades ss_cold's top taps against ff_hot's bottom taps. Tap 8 stays the worst at tt (-11.0 mV) and ss_hot, so the release still depends too gently on the tap voltage.
 
 ## Converter
 
@@ -50,3 +50,4 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **A small .tran step caps the time step.** A 20 ps print step also limited the internal step and cost 14 s for each offset run. The slice decks print at 100 ps with a 500 ps largest step.
 - **Clock-pin energy from the positive part of the pin current.** Integrating only the inward current on 100 ps print points read 264 to 293 fJ per conversion for the two clock pins, because the pin current rings about zero. The net charge into each pin while it is high reads 80 fJ and is what cmp_energy prints.
 - **Slice benches with real neighbours are slow.** Fifteen slices and a copy of the clock trunk and leaves make cmp_offset take 138 s of CPU for its 31 cycles at tt, against the 12 s aimed at, cmp_delay 170 to 200 s at the slow corners and adc_transitions 15 to 18 minutes for 134 cycles of the whole core.
+- **Offset search window too narrow at the top tap.** Among its neighbours the slice at the 1.45 V tap switches 11 to 16 mV above its tap at ss_cold (cmp_offset, mismatch samples), close to the first search window of ±17.5 mV, so a sample just outside it would have voided the run. The coarse staircase now spans ±30 mV in 4 mV steps, and the fine one covers 4.5 mV in 0.25 mV steps, 39 cycles in all.
