@@ -2,7 +2,7 @@
 .include $ROOT/analog/gabrine_core.spice
 .include $ROOT/benches/adc_fixture.spice
 
-.param tclock0=5n trelease=20n tstart=100n thold=80n tedge=1n
+.param tclock0=5n trelease=20n tstart=100n thold=60n tedge=1n
 
 vclk_src clk_src 0 pulse(0 {vdd} {tclock0-50p} 100p 100p {0.5/fclk-100p} {1/fclk})
 rclk clk_src clk 50

@@ -1,57 +1,82 @@
-cmp_offset: slice offset among fourteen clocked neighbours, coarse then fine staircase
+cmp_offset: slice offset among fourteen clocked neighbours, successive approximation on vin
 
 .include $ROOT/build/netlist/gabrine_comparator.spice
 .include $ROOT/build/netlist/gabrine_srlatch.spice
 .include $ROOT/analog/gabrine_slice.spice
 .include $ROOT/benches/slice_fixture.spice
 
+* seven trials halve a 64 mV window about the tap down to 0.5 mV, one trial per cycle
 .param period={1/fclk} tfirst={period/2}
-.param settle=2 coarse=4m fine=0.25m
-.param start={vcm-30m} step={coarse} nstep=15
-.param tstop={(settle+nstep+1)*period}
+.param settle=1 span=32m bits=7
+.param low={vcm-span}
+.param tstop={(settle+bits+0.5)*period}
 
-* one step per cycle, a quarter period before each rising edge
-bstair vinsource 0 v={start + step*(floor((time - period/4)/period - settle) + min(1, max(0, ((time - period/4)/period - floor((time - period/4)/period))*period/100p)))}
+* trial k runs in cycle settle+k; its level steps in a quarter period before the rising edge
+* and q is sampled 0.1 ns before the next step, 6.9 ns after the pin edge
+.param finest={span*pwr(2, 1-bits)}
+.func cycle(t) {floor((t - period/4)/period)}
+.func trial(t) {min(bits - 1, max(0, cycle(t) - settle))}
+.func weight(k) {span*pwr(2, -k)}
+.func tsample(k) {(settle + k + 1.25)*period - 100p}
 
-* constants for the search below
-vperiod periodnode 0 {period}
-vhalf halfnode 0 {vdd/2}
-vsettle settlenode 0 {settle}
-vcommon commonnode 0 {vcm}
-vsteps stepnode 0 {coarse}
+* a trial that reads low keeps its step, so the kept steps sum to the transition from below
+bkeep keep 0 v={1 - v(q_dut)/vdd}
+.model sample sw vt=0.5 vh=0.1 ron=10 roff=1e12
+vgate0 gate0 0 pulse(0 1 {tsample(0)} 10p 10p 50p 1)
+vgate1 gate1 0 pulse(0 1 {tsample(1)} 10p 10p 50p 1)
+vgate2 gate2 0 pulse(0 1 {tsample(2)} 10p 10p 50p 1)
+vgate3 gate3 0 pulse(0 1 {tsample(3)} 10p 10p 50p 1)
+vgate4 gate4 0 pulse(0 1 {tsample(4)} 10p 10p 50p 1)
+vgate5 gate5 0 pulse(0 1 {tsample(5)} 10p 10p 50p 1)
+vgate6 gate6 0 pulse(0 1 {tsample(6)} 10p 10p 50p 1)
+vgate7 gate7 0 pulse(0 1 {tsample(7)} 10p 10p 50p 1)
+shold0 held0 keep gate0 0 sample
+shold1 held1 keep gate1 0 sample
+shold2 held2 keep gate2 0 sample
+shold3 held3 keep gate3 0 sample
+shold4 held4 keep gate4 0 sample
+shold5 held5 keep gate5 0 sample
+shold6 held6 keep gate6 0 sample
+shold7 held7 keep gate7 0 sample
+chold0 held0 0 100f
+chold1 held1 0 100f
+chold2 held2 0 100f
+chold3 held3 0 100f
+chold4 held4 0 100f
+chold5 held5 0 100f
+chold6 held6 0 100f
+chold7 held7 0 100f
+rhold0 held0 0 1e12
+rhold1 held1 0 1e12
+rhold2 held2 0 1e12
+rhold3 held3 0 1e12
+rhold4 held4 0 1e12
+rhold5 held5 0 1e12
+rhold6 held6 0 1e12
+rhold7 held7 0 1e12
 
-.save v(q_dut) v(vinsource) v(periodnode) v(halfnode) v(settlenode) v(commonnode) v(stepnode)
+* kept steps so far, as a voltage and as a count of 0.25 mV steps
+bkept kept 0 v={u(v(held0)-0.5)*weight(0) + u(v(held1)-0.5)*weight(1) + u(v(held2)-0.5)*weight(2)
++ + u(v(held3)-0.5)*weight(3) + u(v(held4)-0.5)*weight(4) + u(v(held5)-0.5)*weight(5)
++ + u(v(held6)-0.5)*weight(6) + u(v(held7)-0.5)*weight(7)}
+
+* the settling cycles sit at the tap, then each trial adds its own step to the kept ones;
+* the level drives the source through a 50 ps pole, so vin sees a real edge
+bstair stair 0 v={cycle(time) < settle ? vcm : low + v(kept) + weight(trial(time))}
+rstair stair edge 1k
+cstair edge 0 50f
+estair vinsource 0 edge 0 1
+
+* the guard rises only in the last half cycle and only when some trials read high and some low
+bguard guard 0 v={time > tstop - period/2 && v(kept) > 0.6*finest && v(kept) < (pwr(2, bits) - 1.6)*finest ? 1 : 0}
+
+.save v(q_dut) v(kept) v(vinsource) v(guard)
 .tran 100p {tstop} 0 500p
 
-* The first rise of q after the settling cycles marks the step that crossed. The fine staircase
-* starts one fine step below the last coarse level that read low, so a q already high fails the run.
-.control
-run
-let period = v(periodnode)[0]
-let half = v(halfnode)[0]
-let after = v(settlenode)[0]*period
-let coarse = v(stepnode)[0]
-let common = v(commonnode)[0]
-set period = $&period
-set half = $&half
-set after = $&after
-set common = $&common
-set fine = 0.25e-3
-meas tran tcoarse when v(q_dut)=$&half rise=1 td=$&after
-let edge = (floor(tcoarse/period - 0.5) + 0.5)*period - period/10
-meas tran vcoarse find v(vinsource) at=$&edge
-let fine = 0.25e-3
-let low = vcoarse - coarse - fine
-alterparam start=$&low
-alterparam step=$&fine
-alterparam nstep=18
-reset
-run
-meas tran tfine when v(q_dut)=$half rise=1 td=$after
-let edge = (floor(tfine/$period - 0.5) + 0.5)*$period - $period/10
-meas tran vfine find v(vinsource) at=$&edge
-let offset = 1e3*(vfine - $fine/2 - $common)
-echo "offset_mv = $&offset"
-.endc
+* A window that never reads high or never reads low does not hold the transition. The guard's
+* measure then fails, which voids the run.
+.meas tran inside when v(guard)=0.5 rise=1
+.meas tran steps find par('v(kept)/finest') at={tstop - 10p}
+.meas tran offset_mv param='1e3*(low + (steps + 0.5)*finest - vcm) + 0*inside'
 
 .end
