@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 RUN := env PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 JOBS ?= 3
 
-.PHONY: all netlist rtl layout venv test signoff check demo checks fine-ramp clean
+.PHONY: all netlist rtl layout venv test signoff check demo checks crossings fine-ramp clean
 
 all: netlist rtl layout
 
@@ -67,9 +67,15 @@ demo: all venv
 	$(RUN) signoff sim signoff/gabrine.toml adc_function --corner tt
 	$(RUN) python3 -m gabrine.post adc_function --codes build/signoff/gabrine.sim.adc_function/spec/adc_function/tt
 
-# block checks behind the datasheet's timing figures, at every corner, outside CI
+# block checks behind the datasheet's timing figures at every corner, and the slice's energy, outside CI
 checks: all venv
-	$(RUN) signoff sim signoff/gabrine.toml chk_clock chk_ladder --corner tt,ss_hot,ss_cold,ff_hot -j $(JOBS)
+	$(RUN) signoff sim benches/checks.toml chk_clock chk_ladder --corner tt,ss_hot,ss_cold,ff_hot -j $(JOBS)
+	$(RUN) signoff sim benches/checks.toml cmp_energy --corner tt -j $(JOBS)
+
+# each block's shortest bench at the crossings of the ranges that the corners leave out, outside CI
+CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_hot_rc_low,ff_cold_rc_high
+crossings: all venv
+	$(RUN) signoff sim benches/checks.toml chk_ladder chk_clock cmp_delay adc_transitions --corner $(CROSSINGS) -j $(JOBS)
 
 # 100 conversions per LSB at tt and ss_cold over the dnl row's four mismatch samples,
 # outside CI: about an hour of one core per run, eight runs
