@@ -4,6 +4,7 @@ LEAVES := gabrine_ladder gabrine_comparator gabrine_srlatch gabrine_clock
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 COSIM := build/rtl/gabrine_encoder_cosim.vvp
+REPLAY := build/rtl/gabrine_encoder_replay.vvp
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 # benches' post scripts call python3, which must be the project's environment
@@ -14,7 +15,7 @@ JOBS ?= 3
 
 all: netlist rtl layout
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(REPLAY)
 
 netlist: $(NETLISTS)
 
@@ -41,6 +42,11 @@ $(COSIM): rtl/gabrine_encoder_cosim.sv rtl/gabrine_encoder.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# the ramp benches' post replays their printed encoder inputs through this image
+$(REPLAY): rtl/gabrine_encoder_replay.sv rtl/gabrine_encoder.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
 venv: $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
@@ -48,7 +54,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-test: venv
+test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; a failing one fails the target after the rest have run

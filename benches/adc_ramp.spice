@@ -1,6 +1,16 @@
 * gabrine adc_ramp: slow ramp over the whole range for the code histogram
 .include $ROOT/analog/gabrine_core.spice
-.include $ROOT/benches/adc_fixture.spice
+
+* no encoder here: any XSPICE device forces trtol to 1, which doubles this run,
+* so post replays the printed encoder inputs into the RTL in Icarus
+vdd vdd 0 {vdd}
+vrefh_src refh_src 0 {vrefh}
+rrefh refh_src vrefh 20
+vrefl_src refl_src 0 {vrefl}
+rrefl refl_src vrefl 20
+
+xcore vin vrefh vrefl clk pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9
++ therm10 therm11 therm12 therm13 therm14 clk_logic vdd 0 gabrine_core
 
 * 20 lsb of ramp at 20 conversions per lsb, 2 lsb past each end of the range
 .param tclock0=5n trelease=20n tstart=100n tramp=4u per_lsb=20
@@ -14,11 +24,15 @@ rpd pd_src pd 50
 vin_src vin_src 0 pwl(0 {vstart} {tstart} {vstart} {tstart+tramp} {vstop})
 rin vin_src vin {rsource}
 
-* codes are read on the 1 ns print grid, which keeps the log small; no .meas here
-.options interp
 * klu ran this ramp at tt in 0.71 of the time with all 411 conversions unchanged
 .options klu
-.save v(code0) v(code1) v(code2) v(code3) v(valid)
+
+* every accepted time point is printed (about 15 MB of log), the least that keeps each
+* clock edge in order with the thermometer edges, because interp on a 0.1 ns grid
+* printed hundreds of volts next to the clock edges
+.save v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 .tran 1n {tstart+tramp+40n}
-.print tran v(code0) v(code1) v(code2) v(code3) v(valid)
+.print tran v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 .end

@@ -5,6 +5,7 @@ SIGNOFF_DIR naming the run folder and SIGNOFF_VDD and SIGNOFF_FCLK set.
 """
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -19,8 +20,15 @@ from .stimulus import LSB, VREFL, code_centre
 READ_PHASE = 0.7
 LATENCY = 2
 
+CODE_COLUMNS = ("v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(valid)")
+# the replay word's order, most significant first
+ENCODER_INPUTS = ("v(pd)", "v(clk_logic)", *(f"v(therm{bit})" for bit in range(14, -1, -1)))
+REPLAY_IMAGE = "build/rtl/gabrine_encoder_replay.vvp"
+
 
 class Run:
+    columns = CODE_COLUMNS
+
     def __init__(self, bench, folder, vdd, fclk, root="."):
         self.bench = bench
         self.period = 1.0 / fclk
@@ -30,7 +38,7 @@ class Run:
         if not log.is_file():
             raise MeasureError(f"no ngspice log at {log}")
         self.record = read_tables(log.read_text(errors="replace"))
-        for name in ("v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(valid)"):
+        for name in self.columns:
             if name not in self.record:
                 raise MeasureError(f"the log has no column {name}")
 
@@ -51,7 +59,7 @@ class Run:
         if np.any(np.abs(clock[nearer] - times) > 0.26 * self.period):
             raise MeasureError("a code is read outside the printed record")
         levels = []
-        for name in ("v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(valid)"):
+        for name in CODE_COLUMNS:
             values = self.record[name][nearer] / self.vdd
             if np.any((values > 0.1) & (values < 0.9)):
                 raise MeasureError(f"{name} is between levels where it is read")
@@ -72,6 +80,87 @@ class Run:
         if last < first:
             raise MeasureError(f"no clock edge between {start:g} and {stop:g}")
         return first, last
+
+
+class ReplayRun(Run):
+    """A run that printed the encoder's inputs, replayed through the encoder RTL in Icarus."""
+
+    columns = ENCODER_INPUTS
+
+    def __init__(self, bench, folder, vdd, fclk, root=".", image=None):
+        super().__init__(bench, folder, vdd, fclk, root)
+        self.folder = Path(folder)
+        self.image = Path(image) if image else Path(root) / REPLAY_IMAGE
+        self.check_captures()
+        self.replay()
+
+    def check_captures(self):
+        """Fail if a thermometer line is between levels at a falling clock edge, where the encoder takes it."""
+        clock = self.record["v(clk_logic)"] > 0.5 * self.vdd
+        falls = np.nonzero(clock[:-1] & ~clock[1:])[0]
+        if falls.size == 0:
+            raise MeasureError("clk_logic never falls in the printed record")
+        for name in ENCODER_INPUTS[2:]:
+            values = self.record[name] / self.vdd
+            for rows in (falls, falls + 1):
+                between = (values[rows] > 0.1) & (values[rows] < 0.9)
+                if np.any(between):
+                    time = self.record["time"][rows[between][0]]
+                    raise MeasureError(f"{name} is between levels at the clock fall near {time * 1e9:.2f} ns")
+            # a line that flips in the same print step as the clock has no known order with it
+            moved = (values[falls] > 0.5) != (values[falls + 1] > 0.5)
+            if np.any(moved):
+                time = self.record["time"][falls[moved][0]]
+                raise MeasureError(f"{name} changes in the print step of the clock fall near {time * 1e9:.2f} ns")
+
+    def replay(self):
+        if not self.image.is_file():
+            raise MeasureError(f"no replay image at {self.image} (make rtl)")
+        bits = np.stack([self.record[name] > 0.5 * self.vdd for name in ENCODER_INPUTS], axis=1)
+        changes = np.concatenate(([True], np.any(bits[1:] != bits[:-1], axis=1)))
+        stamps = np.rint(self.record["time"][changes] * 1e12).astype(np.int64)
+        if np.any(np.diff(stamps) <= 0):
+            raise MeasureError("the printed record has two input changes within 1 ps")
+        words = ["".join("1" if bit else "0" for bit in row) for row in bits[changes]]
+        inputs = self.folder / "encoder_inputs.txt"
+        outputs = self.folder / "encoder_outputs.txt"
+        inputs.write_text("".join(f"{stamp} {word}\n" for stamp, word in zip(stamps, words)))
+        outputs.unlink(missing_ok=True)
+        try:
+            result = subprocess.run(["vvp", "-n", str(self.image), f"+inputs={inputs}", f"+outputs={outputs}"],
+                                    capture_output=True, text=True, timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise MeasureError(f"the encoder replay did not run: {error}") from None
+        if result.returncode != 0 or "replay error" in result.stdout or not outputs.is_file():
+            raise MeasureError(f"the encoder replay failed: {(result.stdout + result.stderr).strip()}")
+        lines = outputs.read_text().splitlines()
+        if not lines or lines[-1] != "end":
+            raise MeasureError("the encoder replay stopped before the end of its inputs")
+        times, values = [], []
+        for line in lines[:-1]:
+            fields = line.split()
+            if len(fields) != 3 or len(fields[2]) != 4:
+                raise MeasureError(f"unreadable replay output line {line!r}")
+            times.append(int(fields[0]) * 1e-12)
+            values.append((fields[1], fields[2]))
+        self.output_times = np.array(times)
+        self.output_values = values
+
+    def bits_at(self, times):
+        """Codes and valid of the replayed encoder at the given times."""
+        if np.any(times > self.record["time"][-1]):
+            raise MeasureError("a code is read outside the printed record")
+        places = np.searchsorted(self.output_times, times, side="right") - 1
+        if np.any(places < 0):
+            raise MeasureError("a code is read before the replayed encoder has any output")
+        codes, valid = [], []
+        for place in places:
+            flag, code = self.output_values[place]
+            if flag not in ("0", "1") or any(bit not in "01" for bit in code):
+                raise MeasureError(f"the replayed encoder shows valid {flag} code {code} where it is read")
+            codes.append(int(code, 2))
+            valid.append(flag == "1")
+        return np.array(codes, dtype=int), np.array(valid, dtype=bool)
 
 
 def staircase(run):
@@ -175,6 +264,7 @@ def ladder_settling(folder, tolerance=0.01):
 
 BENCHES = {"adc_function": function, "adc_ramp": ramp, "adc_ramp_fine": ramp, "adc_wakeup": wakeup,
            "adc_dynamic": dynamic}
+REPLAYED = {"adc_ramp", "adc_ramp_fine"}
 
 
 def show_codes(folder):
@@ -206,7 +296,8 @@ def main(argv):
         if argv[0] == "chk_ladder":
             figures = ladder_settling(folder)
         else:
-            figures = BENCHES[argv[0]](Run(argv[0], folder, vdd, fclk))
+            kind = ReplayRun if argv[0] in REPLAYED else Run
+            figures = BENCHES[argv[0]](kind(argv[0], folder, vdd, fclk))
     except MeasureError as error:
         show(error.figures)
         print(f"post: {argv[0]}: {error}", file=sys.stderr)

@@ -60,3 +60,30 @@ def write_run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(text)
     return folder
+
+
+def encoder_input_log(params, vin, stop, period=10e-9, vdd=1.8, decision=1e-9, step=0.5e-9,
+                      bubble=None, release=None, columns=None):
+    """Print table of pd, clk_logic and the thermometer lines of an ideal core.
+
+    The comparators decide conversion n decision after pin edge n and hold it until
+    the next decision. bubble = (conversion, line) clears one line of one conversion,
+    and release moves the fall of pd from the deck's trelease.
+    """
+    times = np.arange(0.0, stop + step / 2, step)
+    edges = params["tclock0"] + period * np.arange(int(stop / period) + 2)
+    levels = np.clip(np.floor((vin(edges) - VREFL) / LSB), 0, 15).astype(int)
+    therm = np.arange(15)[None, :] < levels[:, None]
+    if bubble is not None:
+        therm[bubble[0], bubble[1]] = False
+
+    decided = np.searchsorted(edges + decision, times, side="right") - 1
+    released = times >= (params["trelease"] if release is None else release)
+    waves = {"v(pd)": (~released) * vdd}
+    phase = np.mod(times - params["tclock0"], period)
+    waves["v(clk_logic)"] = (released & (times >= params["tclock0"]) & (phase < period / 2)) * vdd
+    for line in range(15):
+        waves[f"v(therm{line})"] = np.where(released & (decided >= 0), therm[np.clip(decided, 0, None), line], 0) * vdd
+
+    names = columns if columns is not None else list(waves)
+    return table_log(times, {name: waves[name] for name in names})

@@ -4,7 +4,9 @@ from gabrine import post
 from gabrine.measure import MeasureError
 import numpy as np
 
-from synthetic import ROOT, converter_log, deck_params, ramp_input, staircase_input, table_log, write_run
+from gabrine.stimulus import LSB, VREFL
+from synthetic import (ROOT, converter_log, deck_params, encoder_input_log, ramp_input, staircase_input, table_log,
+                       write_run)
 
 VDD = 1.8
 FCLK = 100e6
@@ -17,11 +19,11 @@ def staircase_run(tmp_path, **options):
     return post.Run("adc_function", tmp_path, VDD, FCLK, root=ROOT)
 
 
-def ramp_run(tmp_path, **options):
-    params = deck_params("adc_ramp")
+def ramp_run(tmp_path, bench="adc_ramp", **options):
+    params = deck_params(bench)
     stop = params["tstart"] + params["tramp"] + 40e-9
-    write_run(tmp_path, converter_log(params, ramp_input(params), stop, **options))
-    return post.Run("adc_ramp", tmp_path, VDD, FCLK, root=ROOT)
+    write_run(tmp_path, encoder_input_log(params, ramp_input(params), stop, **options))
+    return post.ReplayRun(bench, tmp_path, VDD, FCLK, root=ROOT)
 
 
 def test_staircase_at_the_stated_latency_has_no_errors(tmp_path):
@@ -60,13 +62,90 @@ def test_ideal_ramp(tmp_path):
     assert figures["conversions"] == 400
 
 
+def ramp_levels(run, first, last):
+    params = deck_params("adc_ramp")
+    edges = np.array([run.edge(n) for n in range(first, last + 1)])
+    return np.clip(np.floor((ramp_input(params)(edges) - VREFL) / LSB), 0, 15).astype(int)
+
+
+def test_replay_gives_each_conversion_its_code_after_the_latency(tmp_path):
+    run = ramp_run(tmp_path)
+    first, last = run.edges_between(run.param("tstart"), run.param("tstart") + run.param("tramp"))
+    _, codes, valid = run.conversions(first, last)
+    assert valid.all()
+    assert np.array_equal(codes, ramp_levels(run, first, last))
+    assert set(codes) == set(range(16))
+
+
+def test_replay_one_cycle_early_reads_the_previous_conversion(tmp_path, monkeypatch):
+    run = ramp_run(tmp_path)
+    first, last = run.edges_between(run.param("tstart"), run.param("tstart") + run.param("tramp"))
+    monkeypatch.setattr(post, "LATENCY", 1)
+    _, codes, _ = run.conversions(first, last)
+    assert np.array_equal(codes[1:], ramp_levels(run, first, last)[:-1])
+
+
+def test_majority_filter_removes_a_single_bubble(tmp_path):
+    params = deck_params("adc_ramp")
+    conversion = 250
+    level = int(np.floor((ramp_input(params)(params["tclock0"] + conversion * 1e-8) - VREFL) / LSB))
+    assert 3 <= level <= 14
+    run = ramp_run(tmp_path, bubble=(conversion, level - 3))
+    _, codes, _ = run.conversions(conversion, conversion)
+    assert codes[0] == level
+
+
+def test_replay_without_a_thermometer_column_fails(tmp_path):
+    columns = [name for name in post.ENCODER_INPUTS if name != "v(therm7)"]
+    with pytest.raises(MeasureError, match="therm7"):
+        ramp_run(tmp_path, columns=columns)
+
+
+def test_replay_without_its_image_fails(tmp_path):
+    params = deck_params("adc_ramp")
+    write_run(tmp_path, encoder_input_log(params, ramp_input(params), 300e-9))
+    with pytest.raises(MeasureError, match="replay image"):
+        post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT, image=tmp_path / "missing.vvp")
+
+
+def test_thermometer_between_levels_at_the_clock_fall_fails(tmp_path):
+    params = deck_params("adc_ramp")
+    text = encoder_input_log(params, ramp_input(params), 300e-9)
+    write_run(tmp_path, text)
+    record = post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT).record
+    clock = record["v(clk_logic)"] > 0.9
+    fall = np.nonzero(clock[:-1] & ~clock[1:])[0][5]
+    columns = {name: record[name].copy() for name in post.ENCODER_INPUTS}
+    columns["v(therm0)"][fall] = 0.9
+    write_run(tmp_path, table_log(record["time"], columns))
+    with pytest.raises(MeasureError, match=r"therm0\) is between levels"):
+        post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT)
+
+
+def test_thermometer_moving_with_the_clock_fall_fails(tmp_path):
+    params = deck_params("adc_ramp")
+    write_run(tmp_path, encoder_input_log(params, ramp_input(params), 300e-9))
+    record = post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT).record
+    clock = record["v(clk_logic)"] > 0.9
+    fall = np.nonzero(clock[:-1] & ~clock[1:])[0][5]
+    columns = {name: record[name].copy() for name in post.ENCODER_INPUTS}
+    columns["v(therm14)"][fall + 1:] = 1.8
+    write_run(tmp_path, table_log(record["time"], columns))
+    with pytest.raises(MeasureError, match=r"therm14\) changes in the print step"):
+        post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT)
+
+
 def test_ramp_without_valid_fails(tmp_path):
+    run = ramp_run(tmp_path, release=1e-6)
     with pytest.raises(MeasureError, match="without valid"):
-        post.ramp(ramp_run(tmp_path, valid_from=1e-6))
+        post.ramp(run)
 
 
 def test_ramp_without_the_top_code_prints_no_dnl(tmp_path, monkeypatch, capsys):
-    ramp_run(tmp_path, top_code=14)
+    params = deck_params("adc_ramp")
+    stop = params["tstart"] + params["tramp"] + 40e-9
+    ramp = ramp_input(params)
+    write_run(tmp_path, encoder_input_log(params, lambda time: np.minimum(ramp(time), VREFL + 14.5 * LSB), stop))
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
@@ -81,8 +160,8 @@ def test_ramp_without_the_top_code_prints_no_dnl(tmp_path, monkeypatch, capsys):
 def test_fine_ramp_resolves_a_hundredth(tmp_path):
     params = deck_params("adc_ramp_fine")
     stop = params["tstart"] + params["tramp"] + 40e-9
-    write_run(tmp_path, converter_log(params, ramp_input(params), stop))
-    figures = post.ramp(post.Run("adc_ramp_fine", tmp_path, VDD, FCLK, root=ROOT))
+    write_run(tmp_path, encoder_input_log(params, ramp_input(params), stop, step=1e-9))
+    figures = post.ramp(post.ReplayRun("adc_ramp_fine", tmp_path, VDD, FCLK, root=ROOT))
     assert figures["dnl_resolution_lsb"] == pytest.approx(0.01)
     assert figures["conversions"] == 2000
 

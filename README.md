@@ -66,7 +66,7 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | Folder | Contents |
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
-| rtl/ | The encoder and its d_cosim wrapper |
+| rtl/ | The encoder, its d_cosim wrapper and the testbench that replays the ramp benches' encoder inputs |
 | layout/ | The Magic script that draws gabrine_slice |
 | benches/ | ngspice decks, one per bench, and the fine ramp's configuration |
 | gabrine/ | Python stimulus, measurements and the benches' post-processing |
