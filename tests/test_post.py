@@ -2,9 +2,9 @@ import pytest
 
 from gabrine import post
 from gabrine.measure import MeasureError
+from gabrine.stimulus import LSB, VREFL
 import numpy as np
 
-from gabrine.stimulus import LSB, VREFL
 from synthetic import (ROOT, converter_log, deck_params, encoder_input_log, ramp_input, staircase_input, table_log,
                        write_run)
 
