@@ -61,7 +61,7 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Power-down current read as unmeasured.** At ss_cold the converter draws 1.6 nA in power-down, printed as 0.0016 µA, which the sign-off command reads as a figure that lacks its unit prefix. adc_powerdown lists pd_current_ua under as_printed.
 - **Time reversal in the Icarus shim after the tree was lightened.** With clk_logic driven by a 10/3 µm leaf into its 83 fF, adc_dynamic stopped at ss_hot with 35 "time reversal" errors from the Icarus shim, each about 0.53 ns after a rising pin edge, where clk_logic crosses the bridge threshold (2 at ss_cold, none at tt and ff_hot). `.options interp` did not change this, and a 0.1 ns largest step made it worse (74). The clk_logic leaf is now 20/6 µm, as in the first cut, and adc_dynamic runs clean at ss_hot. Bridge and co-simulation delays of 1 ps instead of 10 ps also ran clean for the half of the record that was simulated.
 - **Ramp run time (R20).** At tt with the first cut's clock tree, `.options klu` ran the 4 µs ramp in 1594 s of analysis time against 2258 s without it, and all 411 conversions of the record were unchanged, so adc_ramp keeps it. With the lightened tree and the half-size clk_logic leaf the same ramp took 2258 s with klu, so the lightened tree costs simulation time (its slow reset edges are the likely cause, not checked). The full-size clk_logic leaf cut adc_dynamic at tt from 519 s to 465 s, and the ramp has not been timed again with it.
-- **Ramp without d_cosim.** The encoder in d_cosim forces trtol to 1, which doubled the ramp's run time. adc_ramp and adc_ramp_fine now print pd, clk_logic and the fifteen thermometer lines instead, and post replays them through the encoder RTL in Icarus, with each line read high above VDD/2 and checked at every falling clock edge, where the encoder takes it. Over a 740 ns part of the ramp at tt (0.6 to 0.9 V over 600 ns), all 67 conversions read the same codes and valid in both versions, in 216 s of analysis time against 468 s with d_cosim. With `.options interp` on a 0.1 ns grid the printed lines reached hundreds of volts next to the clock edges, so these decks print every accepted time point, about 15 MB of log for the 4 µs ramp.
+- **Ramp without d_cosim.** The encoder in d_cosim forces trtol to 1, which doubled the ramp's run time. adc_ramp and adc_ramp_fine now print pd, clk_logic and the fifteen thermometer lines instead, and post replays them through the encoder RTL in Icarus, with each line read high above VDD/2 and checked at every falling clock edge, where the encoder takes it. Over a 740 ns part of the ramp (0.6 to 0.9 V over 600 ns, no mismatch), all 67 conversions read the same codes and valid in both versions, at tt in 216 s of analysis time against 468 s with d_cosim, and at ss_cold in 261 s against 529 s. With `.options interp` on a 0.1 ns grid the printed lines reached hundreds of volts next to the clock edges, so these decks print every accepted time point, about 15 MB of log for the 4 µs ramp.
 - **Measures on the print grid (R13).** `.options interp` put every .meas of adc_dynamic on its 1 ns print grid, locked to the clock phase, and power read 18% low. adc_dynamic runs without it. The decks that only print codes for the post script keep it, because it keeps their logs small and no .meas reads from them.
 
 - **Time reversal in d_cosim.** With `xtrtol=7` (trtol back to 7 for XSPICE devices) the converter benches ran about a third faster, but the Icarus shim then reported "time reversal" after rejected timepoints and ngspice flagged the runs as failed. The option is not used.
