@@ -1,6 +1,6 @@
 * gabrine adc_dynamic: near-Nyquist full-scale tone for kickback, power and the error on vin
 .include $ROOT/analog/gabrine_core.spice
-.include $ROOT/benches/adc_fixture.spice
+.include $ROOT/benches/adc_supplies.spice
 
 * taps settle with the clock stopped, then 64 coherent conversions
 .param trelease=20n tstatic=295n tclock0=300n tsettle=400n samples=64 cycles=31
@@ -14,12 +14,15 @@ rpd pd_src pd 50
 vin_src vin_src 0 sin({(vrefh+vrefl)/2} {(vrefh-vrefl)/2} {fin} {tsettle})
 rin vin_src vin {rsource}
 
-* measures run on the simulator's own time points, so the codes are printed on them too
-.save v(code0) v(code1) v(code2) v(code3) v(valid) v(vin) v(vin_src) v(vdd) v(vrefh) v(vrefl)
+* measures run on the simulator's own time points; post replays the printed encoder inputs
+* into the RTL, since d_cosim would double the run
+.save v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(vin) v(vin_src) v(vdd) v(vrefh) v(vrefl)
 + i(vdd) i(vrefh_src) i(vrefl_src)
 .save v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15)
 .tran 1n {tsettle+(samples+3)/fclk}
-.print tran v(code0) v(code1) v(code2) v(code3) v(valid)
+.print tran v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 
 * power into the pins over the record
 .meas tran pvdd avg par('-v(vdd)*i(vdd)') from={tsettle} to={tsettle+samples/fclk}

@@ -1,13 +1,5 @@
-* supplies, references, converter and encoder shared by the whole-converter benches
-
-vdd vdd 0 {vdd}
-vrefh_src refh_src 0 {vrefh}
-rrefh refh_src vrefh 20
-vrefl_src refl_src 0 {vrefl}
-rrefl refl_src vrefl 20
-
-xcore vin vrefh vrefl clk pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9
-+ therm10 therm11 therm12 therm13 therm14 clk_logic vdd 0 gabrine_core
+* the whole converter with the encoder RTL in d_cosim
+.include $ROOT/benches/adc_supplies.spice
 
 * encoder RTL behind bridges; d_cosim lists vector bits MSB first
 abridge [pd clk_logic therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4

@@ -3,25 +3,20 @@
 
 * no encoder here: any XSPICE device forces trtol to 1, which doubles this run,
 * so post replays the printed encoder inputs into the RTL in Icarus
-vdd vdd 0 {vdd}
-vrefh_src refh_src 0 {vrefh}
-rrefh refh_src vrefh 20
-vrefl_src refl_src 0 {vrefl}
-rrefl refl_src vrefl 20
+.include $ROOT/benches/adc_supplies.spice
 
-xcore vin vrefh vrefl clk pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9
-+ therm10 therm11 therm12 therm13 therm14 clk_logic vdd 0 gabrine_core
-
-* 20 lsb of ramp at 20 conversions per lsb, 2 lsb past each end of the range
-.param tclock0=5n trelease=20n tstart=100n tramp=4u per_lsb=20
-.param vstart=0.6 vstop=1.6
+* 20 conversions per lsb from 1 lsb below tap 1 to 1 lsb above tap 15, and 4 per lsb
+* over the 2 lsb past each end, which only have to show the end codes
+.param tclock0=5n trelease=20n tstart=100n per_lsb=20 fast_per_lsb=4
+.param vstart=0.6 vlow=0.7 vhigh=1.5 vstop=1.6
+.param tfast=80n tslow=3.2u tramp=3.36u
 
 vclk_src clk_src 0 pulse(0 {vdd} {tclock0-50p} 100p 100p {0.5/fclk-100p} {1/fclk})
 rclk clk_src clk 50
 vpd_src pd_src 0 pwl(0 {vdd} {trelease-50p} {vdd} {trelease+50p} 0)
 rpd pd_src pd 50
 
-vin_src vin_src 0 pwl(0 {vstart} {tstart} {vstart} {tstart+tramp} {vstop})
+vin_src vin_src 0 pwl(0 {vstart} {tstart} {vstart} {tstart+tfast} {vlow} {tstart+tfast+tslow} {vhigh} {tstart+tramp} {vstop})
 rin vin_src vin {rsource}
 
 * klu ran this ramp at tt in 0.71 of the time with all 411 conversions unchanged

@@ -3,14 +3,7 @@
 
 * no encoder here: any XSPICE device forces trtol to 1, which doubles this run,
 * so post replays the printed encoder inputs into the RTL in Icarus
-vdd vdd 0 {vdd}
-vrefh_src refh_src 0 {vrefh}
-rrefh refh_src vrefh 20
-vrefl_src refl_src 0 {vrefl}
-rrefl refl_src vrefl 20
-
-xcore vin vrefh vrefl clk pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9
-+ therm10 therm11 therm12 therm13 therm14 clk_logic vdd 0 gabrine_core
+.include $ROOT/benches/adc_supplies.spice
 
 * 20 lsb of ramp at 100 conversions per lsb, 2 lsb past each end of the range
 .param tclock0=5n trelease=20n tstart=100n tramp=20u per_lsb=100

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand arithmetic, with each finding shown by a concrete failing case. A second reading of the plan later added case W1. Every finding below is fixed in the plan or in the circuit, and each names the run that covers it. The CI runs named here are rows of ``signoff run signoff/gabrine.toml``.
+The plan was reviewed before any circuit existed, by reading and hand arithmetic, with each finding shown by a concrete failing case. A second reading of the plan later added case W1. The first cut was then reviewed by simulating one block at a time (R11 to R16), and the revised plan was read again by a fresh reviewer (R17 to R21) before the comparator was redesigned (R22 came from the comparator's own runs). Every finding below is fixed in the plan or in the circuit, and each names the run that covers it. The CI runs named here are rows of ``signoff run signoff/gabrine.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,63 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
      - adc_wakeup with vin = 1.325 V and a ladder four times slower than planned (τ 120 ns). In power-down every input between the two rest levels converts to code 7, so the row's 1.1 V input passes while tap 11 is still 0.1 V high, and the first valid code at 1.325 V is about 10 instead of 12.
      - The case held for the plan's row. Project rows now run adc_wakeup at 0.925 and 1.325 V with the same 100 ns limit, and at all three inputs require the first code with valid high to lie within 1 LSB of the settled code. The ladder's capacitors are mirrored about mid-scale with a small excess on the lower half, so the worst tap settles within 10 mV in 24 ns at ss_hot.
      - Rows wakeup_span (vin 0.925 and 1.325 V) and first_valid_code (0.925, 1.1 and 1.325 V) at every corner (CI).
+   * - R11
+     - serious
+     - cmp_delay at ss_cold, 0.75 V tap, ±5 mV. The slice benches loaded vin with fourteen static input gates that never switch, so they never drew the turn-on charge of fourteen real slices. With fourteen clocked slices at their own taps the first cut's rising decision takes 2.92 ns against 2.00 ns on the old bench.
+     - cmp_offset and cmp_delay load vin with fourteen clocked neighbour slices at their own taps, on the vin bus and the same clock leaf. cmp_delay prints the rising and falling decisions apart.
+     - Rows decision_delay and offset_sigma at every corner where they run (CI).
+   * - R12
+     - serious
+     - adc_function at ss_cold and at two crossings of the ranges. Slices that decide early keep discharging their first stage, their pair's drains fall into triode and draw more charge from vin while the slices at threshold still integrate, so the top transitions move by 30 to 75 mV.
+     - A slice that has decided stops its first stage (tail cut by the decision), and charge-compensation devices on vin return the turn-on charge. The crossings are run once outside CI and recorded.
+     - Rows function and transitions at every corner (CI), and the crossings run (make crossings, recorded in the design notes).
+   * - R13
+     - serious
+     - adc_dynamic at tt. ``.options interp`` put every measure on the 1 ns print grid, locked to the clock phase, so power read 1.41 mW against 1.66 mW on true time points.
+     - No deck whose measures judge a row uses ``.options interp``. Power and kickback are taken on true time points.
+     - Rows power and kickback (CI).
+   * - R14
+     - serious
+     - dnl at ss_cold, mismatch sample 3 of the first cut. The ramp stopped at 1.525 V, code 15 never came and the run still gave a DNL figure. The ramp's 20 conversions per LSB resolve DNL only to ±0.05 LSB.
+     - The ramp overdrives both ends by at least 2 LSB, a record that misses an end code gives no DNL figure and fails, and the resolution is printed beside the figure. A fine ramp at 100 conversions per LSB is a make target outside CI.
+     - Rows dnl and missing_codes at every corner (CI), a known-answer test for the missing end code (pytest), and make fine-ramp.
+   * - R15
+     - minor
+     - Datasheet timing figures came from checking runs that were not in the project, and nothing tested post.py's latency or code reading, so a latency one or two cycles longer than stated still passed the staircase.
+     - Each cited timing figure comes from a committed checking bench. post.py has known-answer tests on synthetic records (known latency, swapped bits, valid missing).
+     - pytest (CI), and the checking benches (make checks, outside CI).
+   * - R16
+     - minor
+     - The first-stage tail (nfet_01v8 2/1 on clk) ran in triode at both ends of the tap range, so it did not limit the current spread that its written reason claimed. clk_logic carried 15 fF against about 50 fF of encoder flip-flops.
+     - The tail's reason was rewritten to what the device does, and the core loads clk_logic and the thermometer lines with the encoder's flip-flop pins until the routed encoder replaces the RTL.
+     - Row offset_sigma at 1.45 V (CI), and power once the routed encoder runs in adc_dynamic (pending).
+   * - R17
+     - serious
+     - cmp_delay at ss_hot, 0.75 V tap, +5 mV phase, with fourteen clocked neighbours. Their charge moves the slice's transition by s, so the overdrive is 5 − s mV, and at s ≥ 5 mV the rising decision never comes. The plan never measured tap 1.
+     - cmp_delay finds the slice's transition in the circuit first and alternates ±5 mV about it. adc_transitions includes tap 1. A decision that never comes fails the row.
+     - Row decision_delay at ss_hot and ss_cold, row transitions at every corner (CI).
+   * - R18
+     - serious
+     - adc_transitions at ss_cold, taps 14 and 15. Each neighbour's winning pair device reaches triode before its own second stage starts, so most of its charge is drawn before any decision, and a tail cut alone leaves +19 and +26 mV against 10 mV.
+     - Charge-compensation devices fired by the slice's own state return the charge when the vin side wins, and the tail cut stops the first stage at the decision.
+     - Row transitions at every corner (CI), and the crossings run.
+   * - R19
+     - serious
+     - power at tt with the revised comparator. Clamps of 3 to 8 µm² add about 82 fF per slice on the delayed clock and the compensation devices about 0.06 mW, so the macro with the encoder reaches 2.1 to 2.2 mW.
+     - The clock tree's drivers fall to about 0.25 mW, clamps grow only as far as offset needs, and the top taps' capacitors grow with the pair.
+     - Rows power and kickback (CI).
+   * - R20
+     - serious
+     - One whole sign-off run on 8 cores. With fourteen neighbours in cmp_offset at 40 s a run, 360 runs cost 240 CPU-minutes, about 54 minutes in all.
+     - cmp_offset finds the transition with a coarse then a fine staircase in about 30 cycles. CI prints the run's time.
+     - The CI log's time for the whole run.
+   * - R21
+     - serious
+     - model_linearity and model_tone. Benches share no results, so each must simulate its own offsets and charge, and taking the charge from whole-core transitions would make model_match compare the model with its own inputs.
+     - The offsets come from one deck of fifteen independent slices, the charge each slice draws from a one-slice run, and the model sums the charge through 200 Ω.
+     - Rows model_agreement and the model's linearity rows, once the model is built (pending).
+   * - R22
+     - serious
+     - power at tt with the study's comparators, which draw 1.1 to 1.2 pJ per slice per conversion with their clock pins, about 1.8 mW for fifteen slices, so the macro reaches 2.4 to 2.7 mW.
+     - Each slice is held to about 0.85 pJ per conversion, its energy is printed by its own bench, and the clock tree's drivers fall to about 0.25 mW.
+     - Row power at tt (CI), and cmp_energy's figure.

@@ -75,8 +75,9 @@ class Run:
         return edges, codes, valid
 
     def edges_between(self, start, stop):
-        first = int(np.ceil((start - self.param("tclock0")) / self.period))
-        last = int(np.floor((stop - self.param("tclock0")) / self.period))
+        # an edge that lands on a bound within rounding counts as inside
+        first = int(np.ceil((start - self.param("tclock0")) / self.period - 1e-6))
+        last = int(np.floor((stop - self.param("tclock0")) / self.period + 1e-6))
         if last < first:
             raise MeasureError(f"no clock edge between {start:g} and {stop:g}")
         return first, last
@@ -95,33 +96,13 @@ class ReplayRun(Run):
         self.replay()
 
     def check_captures(self):
-        """Fail if a thermometer line is between levels at a falling clock edge, where the encoder takes it."""
-        clock = self.record["v(clk_logic)"] > 0.5 * self.vdd
-        falls = np.nonzero(clock[:-1] & ~clock[1:])[0]
-        if falls.size == 0:
+        if not np.any(np.diff((self.record["v(clk_logic)"] > 0.5 * self.vdd).astype(int)) < 0):
             raise MeasureError("clk_logic never falls in the printed record")
-        for name in ENCODER_INPUTS[2:]:
-            values = self.record[name] / self.vdd
-            for rows in (falls, falls + 1):
-                between = (values[rows] > 0.1) & (values[rows] < 0.9)
-                if np.any(between):
-                    time = self.record["time"][rows[between][0]]
-                    raise MeasureError(f"{name} is between levels at the clock fall near {time * 1e9:.2f} ns")
-            # a line that flips in the same print step as the clock has no known order with it
-            moved = (values[falls] > 0.5) != (values[falls + 1] > 0.5)
-            if np.any(moved):
-                time = self.record["time"][falls[moved][0]]
-                raise MeasureError(f"{name} changes in the print step of the clock fall near {time * 1e9:.2f} ns")
 
     def replay(self):
         if not self.image.is_file():
             raise MeasureError(f"no replay image at {self.image} (make rtl)")
-        bits = np.stack([self.record[name] > 0.5 * self.vdd for name in ENCODER_INPUTS], axis=1)
-        changes = np.concatenate(([True], np.any(bits[1:] != bits[:-1], axis=1)))
-        stamps = np.rint(self.record["time"][changes] * 1e12).astype(np.int64)
-        if np.any(np.diff(stamps) <= 0):
-            raise MeasureError("the printed record has two input changes within 1 ps")
-        words = ["".join("1" if bit else "0" for bit in row) for row in bits[changes]]
+        stamps, words = self.input_words()
         inputs = self.folder / "encoder_inputs.txt"
         outputs = self.folder / "encoder_outputs.txt"
         inputs.write_text("".join(f"{stamp} {word}\n" for stamp, word in zip(stamps, words)))
@@ -145,6 +126,36 @@ class ReplayRun(Run):
             values.append((fields[1], fields[2]))
         self.output_times = np.array(times)
         self.output_values = values
+
+    def input_words(self):
+        """Input words at each threshold crossing, as the adc_bridge of d_cosim would see them.
+
+        Each line changes where it crosses vdd/2, interpolated between printed points, so a
+        late decision and the clock fall are taken in the order in which they cross.
+        """
+        time = self.record["time"]
+        threshold = 0.5 * self.vdd
+        bits = np.stack([self.record[name] > threshold for name in ENCODER_INPUTS], axis=1)
+        events = []
+        for column, name in enumerate(ENCODER_INPUTS):
+            values = self.record[name]
+            for row in np.nonzero(bits[1:, column] != bits[:-1, column])[0]:
+                share = (threshold - values[row]) / (values[row + 1] - values[row])
+                crossing = time[row] + share * (time[row + 1] - time[row])
+                events.append((int(np.rint(crossing * 1e12)), column, bool(bits[row + 1, column])))
+        events.sort()
+        word = bits[0].copy()
+        stamps, words = [int(np.rint(time[0] * 1e12))], ["".join("1" if bit else "0" for bit in word)]
+        for stamp, column, level in events:
+            word[column] = level
+            text = "".join("1" if bit else "0" for bit in word)
+            if stamp <= stamps[-1]:
+                # crossings in the same picosecond reach the encoder together
+                stamps[-1], words[-1] = max(stamp, stamps[-1]), text
+            else:
+                stamps.append(stamp)
+                words.append(text)
+        return np.array(stamps, dtype=np.int64), words
 
     def bits_at(self, times):
         """Codes and valid of the replayed encoder at the given times."""
@@ -187,9 +198,19 @@ def function(run):
 def ramp_codes(run):
     start = run.param("tstart")
     first, last = run.edges_between(start, start + run.param("tramp"))
-    _, codes, valid = run.conversions(first, last)
+    edges, codes, valid = run.conversions(first, last)
     if not valid.all():
         raise MeasureError(f"{np.count_nonzero(~valid)} ramp conversions without valid")
+    # a ramp that is fast past both ends gives a histogram only where it is slow,
+    # so the transitions into code 1 and out of code 14 must lie there
+    if "tslow" in run.params:
+        slow = (start + run.param("tfast"), start + run.param("tfast") + run.param("tslow"))
+        rising = np.nonzero(codes >= 1)[0]
+        falling = np.nonzero(codes <= CODES - 2)[0]
+        if codes.min() == 0 and codes.max() == CODES - 1:
+            bounds = edges[rising[0]], edges[falling[-1]]
+            if bounds[0] < slow[0] or bounds[1] > slow[1]:
+                raise MeasureError("a transition at the range's end lies on the fast part of the ramp")
     return codes
 
 
@@ -264,7 +285,7 @@ def ladder_settling(folder, tolerance=0.01):
 
 BENCHES = {"adc_function": function, "adc_ramp": ramp, "adc_ramp_fine": ramp, "adc_wakeup": wakeup,
            "adc_dynamic": dynamic}
-REPLAYED = {"adc_ramp", "adc_ramp_fine"}
+REPLAYED = {"adc_ramp", "adc_ramp_fine", "adc_dynamic"}
 
 
 def show_codes(folder):

@@ -23,7 +23,12 @@ def staircase_input(params):
 
 def ramp_input(params):
     start, duration = params["tstart"], params["tramp"]
-    return lambda time: params["vstart"] + (params["vstop"] - params["vstart"]) * np.clip((time - start) / duration, 0, 1)
+    if "tslow" not in params:
+        return lambda time: params["vstart"] + (params["vstop"] - params["vstart"]) * np.clip((time - start) / duration, 0, 1)
+    fast, slow = params["tfast"], params["tslow"]
+    times = [start, start + fast, start + fast + slow, start + duration]
+    levels = [params["vstart"], params["vlow"], params["vhigh"], params["vstop"]]
+    return lambda time: np.interp(time, times, levels)
 
 
 def converter_log(params, vin, stop, latency=2, valid_from=90e-9, period=10e-9, vdd=1.8,

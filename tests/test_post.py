@@ -26,10 +26,14 @@ def ramp_run(tmp_path, bench="adc_ramp", **options):
     return post.ReplayRun(bench, tmp_path, VDD, FCLK, root=ROOT)
 
 
+def per_level():
+    return round(deck_params("adc_function")["thold"] * FCLK)
+
+
 def test_staircase_at_the_stated_latency_has_no_errors(tmp_path):
     figures = post.function(staircase_run(tmp_path, latency=2))
     assert figures["code_errors"] == 0
-    assert figures["checked_codes"] == 16 * 8
+    assert figures["checked_codes"] == 16 * per_level()
 
 
 @pytest.mark.parametrize("latency", [1, 3, 4])
@@ -41,7 +45,7 @@ def test_staircase_catches_a_wrong_latency(tmp_path, latency):
 def test_staircase_catches_swapped_code_bits(tmp_path):
     figures = post.function(staircase_run(tmp_path, bits=(1, 0, 2, 3)))
     # codes whose two low bits differ read wrong: 1, 2, 5, 6, 9, 10, 13 and 14
-    assert figures["code_errors"] == 8 * 8
+    assert figures["code_errors"] == 8 * per_level()
 
 
 def test_staircase_without_valid_is_all_wrong(tmp_path):
@@ -59,7 +63,16 @@ def test_ideal_ramp(tmp_path):
     assert figures["missing_codes"] == 0
     assert figures["dnl_resolution_lsb"] == pytest.approx(0.05)
     assert figures["dnl_lsb"] <= figures["dnl_resolution_lsb"] + 1e-9
-    assert figures["conversions"] == 400
+    assert figures["conversions"] == round(deck_params("adc_ramp")["tramp"] * FCLK)
+
+
+def test_top_transition_on_the_fast_part_of_the_ramp_fails(tmp_path):
+    params = deck_params("adc_ramp")
+    stop = params["tstart"] + params["tramp"] + 40e-9
+    ramp = ramp_input(params)
+    write_run(tmp_path, encoder_input_log(params, lambda time: ramp(time) - 1.2 * LSB, stop))
+    with pytest.raises(MeasureError, match="fast part"):
+        post.ramp(post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT))
 
 
 def ramp_levels(run, first, last):
@@ -108,31 +121,35 @@ def test_replay_without_its_image_fails(tmp_path):
         post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT, image=tmp_path / "missing.vvp")
 
 
-def test_thermometer_between_levels_at_the_clock_fall_fails(tmp_path):
-    params = deck_params("adc_ramp")
-    text = encoder_input_log(params, ramp_input(params), 300e-9)
-    write_run(tmp_path, text)
-    record = post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT).record
-    clock = record["v(clk_logic)"] > 0.9
-    fall = np.nonzero(clock[:-1] & ~clock[1:])[0][5]
-    columns = {name: record[name].copy() for name in post.ENCODER_INPUTS}
-    columns["v(therm0)"][fall] = 0.9
-    write_run(tmp_path, table_log(record["time"], columns))
-    with pytest.raises(MeasureError, match=r"therm0\) is between levels"):
-        post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT)
-
-
-def test_thermometer_moving_with_the_clock_fall_fails(tmp_path):
+def late_line_codes(tmp_path, rows_after_fall):
+    """Codes of a ramp record whose lowest line still low rises a few print rows after a clock fall."""
     params = deck_params("adc_ramp")
     write_run(tmp_path, encoder_input_log(params, ramp_input(params), 300e-9))
-    record = post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT).record
+    run = post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT)
+    first, last = run.edges_between(run.param("tstart"), 250e-9)
+    _, before, _ = run.conversions(first, last)
+    record = run.record
     clock = record["v(clk_logic)"] > 0.9
-    fall = np.nonzero(clock[:-1] & ~clock[1:])[0][5]
+    fall = np.nonzero(clock[:-1] & ~clock[1:])[0][15]
     columns = {name: record[name].copy() for name in post.ENCODER_INPUTS}
-    columns["v(therm14)"][fall + 1:] = 1.8
+    line = next(name for name in post.ENCODER_INPUTS[::-1][:15] if columns[name][fall] < 0.9)
+    start = fall + rows_after_fall
+    columns[line][start:start + 4] = 1.8
     write_run(tmp_path, table_log(record["time"], columns))
-    with pytest.raises(MeasureError, match=r"therm14\) changes in the print step"):
-        post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT)
+    run = post.ReplayRun("adc_ramp", tmp_path, VDD, FCLK, root=ROOT)
+    _, after, _ = run.conversions(first, last)
+    return before, after
+
+
+def test_decision_before_the_clock_fall_is_taken(tmp_path):
+    before, after = late_line_codes(tmp_path, 0)
+    assert np.count_nonzero(after != before) == 1
+    assert np.all(after - before >= 0) and np.max(after - before) == 1
+
+
+def test_decision_after_the_clock_fall_is_not_taken(tmp_path):
+    before, after = late_line_codes(tmp_path, 2)
+    assert np.array_equal(before, after)
 
 
 def test_ramp_without_valid_fails(tmp_path):
