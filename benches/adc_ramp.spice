@@ -5,11 +5,12 @@
 * so post replays the printed encoder inputs into the RTL in Icarus
 .include $ROOT/benches/adc_supplies.spice
 
-* 20 conversions per lsb from 1 lsb below tap 1 to 1 lsb above tap 15, and 4 per lsb
-* over the 2 lsb past each end, which only have to show the end codes
-.param tclock0=5n trelease=20n tstart=100n per_lsb=20 fast_per_lsb=4
+* 12 conversions per lsb (+-0.08 lsb) from 1 lsb below tap 1 to 1 lsb above tap 15, which
+* holds the sixteen runs of the dnl row inside CI's time, and 4 per lsb over the 2 lsb past
+* each end, which only have to show the end codes; make fine-ramp runs 100 per lsb
+.param tclock0=5n trelease=20n tstart=100n per_lsb=12 fast_per_lsb=4
 .param vstart=0.6 vlow=0.7 vhigh=1.5 vstop=1.6
-.param tfast=80n tslow=3.2u tramp=3.36u
+.param tfast=80n tslow=1.92u tramp=2.08u
 
 vclk_src clk_src 0 pulse(0 {vdd} {tclock0-50p} 100p 100p {0.5/fclk-100p} {1/fclk})
 rclk clk_src clk 50

@@ -1,6 +1,6 @@
 * gabrine adc_wakeup: power-down release with a DC input
 .include $ROOT/analog/gabrine_core.spice
-.include $ROOT/benches/adc_fixture.spice
+.include $ROOT/benches/adc_supplies.spice
 
 * the pin clock stops inside the power-down pulse and runs again before release
 .param tclock0=5n tstop=105n trestart=255n trelease=300n
@@ -14,9 +14,11 @@ rpd pd_src pd 50
 vin_src vin_src 0 {vin}
 rin vin_src vin {rsource}
 
-* codes are read on the 1 ns print grid, which keeps the log small; no .meas here
-.options interp
-.save v(code0) v(code1) v(code2) v(code3) v(valid)
+* post replays the encoder's inputs, printed on every accepted time point, into the RTL,
+* since d_cosim would double the run
+.save v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 .tran 1n {trelease+250n}
-.print tran v(code0) v(code1) v(code2) v(code3) v(valid)
+.print tran v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 .end

@@ -5,9 +5,9 @@ cmp_offset: slice offset among fourteen clocked neighbours, successive approxima
 .include $ROOT/analog/gabrine_slice.spice
 .include $ROOT/benches/slice_fixture.spice
 
-* seven trials halve a 64 mV window about the tap down to 0.5 mV, one trial per cycle
+* six trials halve a 64 mV window about the tap down to 1 mV, one trial per cycle
 .param period={1/fclk} tfirst={period/2}
-.param settle=0 span=32m bits=7
+.param settle=0 span=32m bits=6
 .param low={vcm-span}
 .param tstop={(settle+bits+0.5)*period}
 

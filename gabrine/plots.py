@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .measure import MeasureError, ramp_linearity  # noqa: E402
-from .post import Run, ramp_codes, wakeup_record  # noqa: E402
+from .post import ReplayRun, ramp_codes, wakeup_record  # noqa: E402
 
 # supply and clock of the corners in signoff/gabrine.limits.toml
 CORNERS = {"tt": 1.8, "ss_hot": 1.62, "ss_cold": 1.62, "ff_hot": 1.98}
@@ -28,7 +28,7 @@ def ramp_dnl(runs, output):
         folder = runs / "adc_ramp" / f"{corner}_sample_1"
         if not (folder / "run.log").is_file():
             continue
-        result = ramp_linearity(ramp_codes(Run("adc_ramp", folder, vdd, FCLK)))
+        result = ramp_linearity(ramp_codes(ReplayRun("adc_ramp", folder, vdd, FCLK)))
         axis.plot(np.arange(1, 15), result.dnl, marker="o", label=corner)
         drawn += 1
     if not drawn:
@@ -50,7 +50,7 @@ def wakeup(runs, output):
         folder = runs / "adc_wakeup" / f"ss_hot_vin_{vin}"
         if not (folder / "run.log").is_file():
             continue
-        run = Run("adc_wakeup", folder, CORNERS["ss_hot"], FCLK)
+        run = ReplayRun("adc_wakeup", folder, CORNERS["ss_hot"], FCLK)
         shown, codes, valid = wakeup_record(run)
         shown = (shown - run.param("trelease")) * 1e9
         line, = axis.step(shown, codes, where="post", label=f"vin {vin} V")

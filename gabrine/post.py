@@ -285,7 +285,7 @@ def ladder_settling(folder, tolerance=0.01):
 
 BENCHES = {"adc_function": function, "adc_ramp": ramp, "adc_ramp_fine": ramp, "adc_wakeup": wakeup,
            "adc_dynamic": dynamic}
-REPLAYED = {"adc_ramp", "adc_ramp_fine", "adc_dynamic"}
+REPLAYED = {"adc_ramp", "adc_ramp_fine", "adc_dynamic", "adc_wakeup"}
 
 
 def show_codes(folder):

@@ -61,7 +61,7 @@ def test_log_without_a_valid_column_fails(tmp_path):
 def test_ideal_ramp(tmp_path):
     figures = post.ramp(ramp_run(tmp_path))
     assert figures["missing_codes"] == 0
-    assert figures["dnl_resolution_lsb"] == pytest.approx(0.05)
+    assert figures["dnl_resolution_lsb"] == pytest.approx(1 / deck_params("adc_ramp")["per_lsb"])
     assert figures["dnl_lsb"] <= figures["dnl_resolution_lsb"] + 1e-9
     assert figures["conversions"] == round(deck_params("adc_ramp")["tramp"] * FCLK)
 
@@ -100,7 +100,7 @@ def test_replay_one_cycle_early_reads_the_previous_conversion(tmp_path, monkeypa
 
 def test_majority_filter_removes_a_single_bubble(tmp_path):
     params = deck_params("adc_ramp")
-    conversion = 250
+    conversion = 150
     level = int(np.floor((ramp_input(params)(params["tclock0"] + conversion * 1e-8) - VREFL) / LSB))
     assert 3 <= level <= 14
     run = ramp_run(tmp_path, bubble=(conversion, level - 3))
