@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix that went in.
+Failures met while building the converter, each with its cause and the fix that went in, or the reason it is still open.
 
 ## Ladder
 
@@ -31,12 +31,7 @@ Failures met while building the first cut, each with its cause and the fix that 
 - **Non-monotonic decisions near threshold.** With a weak 1/1 µm control pair the first stage resolved late, and the second stage's edge coupled back into fn and fp. A 0.5 mV staircase read 000011100011111. A low-Vt 2/0.5 µm control pair fixed it.
 - **State-dependent latch load.** A NOR latch loads outp and outn differently with the state it holds. Each input now goes through an identical inverter into a NAND latch.
 
-## Slice layout
-
-- **Wiring doubles the decision delay.** The drawn slice decides in 3.81 ns at ss_hot and 4.16 ns at ss_cold (cmp_delay with fourteen clocked neighbours, 5 mV at the 0.75 V tap), against 2.08 and 2.14 ns on the schematic. Its transition also moves from −2.9 to +0.4 mV at ss_hot. Magic extracts 189 fF of wiring in all, 14 to 15 fF on fn and fp, 8 to 9 fF on the pair drains and 10 to 12 fF on outp and outn. On the earlier single-slice cmp_delay bench and the comparator's previous sizes, with every wiring capacitor of the extracted netlist scaled by 0, 0.25 and 0.5, the slice decides in 2.24, 2.61 and 2.97 ns at ss_hot (3.71 ns unscaled), and removing the wiring of one net group at a time shows no single culprit (fn and fp 0.6 ns, pair drains 0.45 ns, tg, outp and outn, clki and the compensation drivers 0.2 to 0.3 ns each). About half of the wiring sat in the generated devices themselves, whose contact stripes carried metal1 over their whole width. Leaving the stripes in local interconnect with one via at the end cut the total from 211 to 192 fF and the delay at ss_hot from 3.83 to 3.69 ns (before the comparator's last resizing). Tighter track pitch, finger splits and row reordering moved the delay by less than 0.1 ns. Not fixed: the comparator needs about 1.5 ns of margin on the schematic to meet the limit once drawn.
-- **Asymmetric routing.** In the first routing (on the first-cut comparator) the tracks of fn and fp were packed independently and a latch node ran beside fn only, with 2.25 fF from qb to fn against 0.5 fF to fp, and 2.1 fF from clk to outp against 0.7 fF to outn. At 5 mV overdrive and ss_hot the output never fell. The same happened later when the whole delay chain sat on one side of the rows. Mirrored nets now share one track where their spans allow, their spines are mirrored about the pair's centre line, devices right of the centre use their left stripe as drain, and the delay chain is split over both row ends. Both polarities are decided since.
-- **Notches between via pads.** A 0.3 µm metal3 spine under 0.42 µm via2 pads left 0.18 µm notches between pads on adjacent tracks (met3.2). Spines and pads are both 0.34 µm wide now. A 0.14 µm metal2 track under 0.26 µm via1 pads gave the same fault in metal2 (met2.2), so tracks are 0.26 µm wide.
-- **Tap cell in the wrong units.** The tie cells were painted before the script set internal units, so Magic read the coordinates as lambda and drew them twice the size over their neighbours (534 errors). The script sets `units internal` and `snap internal` before it paints anything.
+## Revised comparator
 
 The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut by the decision, charge-compensation devices on inp and a precharge release that comes early at the low taps. The notes below come from its slice benches with fourteen clocked neighbours and from adc_transitions on the whole core, all nominal unless a sample count is given.
 
@@ -45,6 +40,15 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Clamp gates on the delayed clock.** Four 6/0.35 µm clamps put about 70 fF on clkd, 174 fJ per conversion through the delay chain's output stage and 186 fJ of drain refill. A weaker output NMOS in the delay chain saved nothing, since the charge is the clamp gates' and not crowbar. The clamps are 4/0.35 µm now (128 and 164 fJ), with the clocked tail at 1/0.5 µm, which keeps its on-resistance and quarters its gate. The slice then drew 1063 fJ and decided in 2.06 ns at ss_cold.
 - **Second-stage tail against delay.** With the 4/0.35 µm clamps a 2/0.15 µm tail gave 879 fJ at tt and a 1/0.15 µm tail 826 fJ, but the decision at ss_hot went to 2.20 ns (2.05 ns with 2/0.15 µm, taken with the 6/0.35 µm clamps). It is 1.5/0.15 µm.
 - **Mid taps pulled low by early releases.** With the tap gate of the study (pfet_01v8 3/0.15 µm and a pfet_01v8_lvt 0.55/0.35 µm), tap 8 moved by -15.4 mV at ss_hot and -13.2 mV at ff_hot, with taps 1 and 2 at -10 to -11 mV at ff_hot (adc_transitions). ss_cold stayed within 6.4 mV (tap 15). Slices at the low and middle taps that release early fire their state-driven compensation while tap 8 still integrates. The low-Vt tap gate is now 0.42/0.5 µm, and the clock-edge compensation device 2/0.5 µm, since it lifted vin ahead of the earliest releases at ff_hot. That brought ff_hot to 5.8 mV and tap 8 at ss_hot to -13.4 mV, but moved taps 14 and 15 at ss_cold from +3.6 and +6.4 mV to +9.7 and +10.4 mV, so the clock-edge device trades ss_cold's top taps against ff_hot's bottom taps. Tap 8 stays the worst at tt (-11.0 mV) and ss_hot, so the release still depends too gently on the tap voltage.
+
+## Slice layout
+
+- **Wiring doubles the decision delay.** The drawn slice decides in 3.81 ns at ss_hot and 4.16 ns at ss_cold (cmp_delay with fourteen clocked neighbours, 5 mV at the 0.75 V tap), against 2.08 and 2.14 ns on the schematic. Its transition also moves from −2.9 to +0.4 mV at ss_hot. Magic extracts 189 fF of wiring in all, 14 to 15 fF on fn and fp, 8 to 9 fF on the pair drains and 10 to 12 fF on outp and outn. On the earlier single-slice cmp_delay bench and the comparator's previous sizes, with every wiring capacitor of the extracted netlist scaled by 0, 0.25 and 0.5, the slice decides in 2.24, 2.61 and 2.97 ns at ss_hot (3.71 ns unscaled), and removing the wiring of one net group at a time shows no single culprit (fn and fp 0.6 ns, pair drains 0.45 ns, tg, outp and outn, clki and the compensation drivers 0.2 to 0.3 ns each). About half of the wiring sat in the generated devices themselves, whose contact stripes carried metal1 over their whole width. Leaving the stripes in local interconnect with one via at the end cut the total from 211 to 192 fF and the delay at ss_hot from 3.83 to 3.69 ns (before the comparator's last resizing). Tighter track pitch, finger splits and row reordering moved the delay by less than 0.1 ns. Not fixed: the comparator needs about 1.5 ns of margin on the schematic to meet the limit once drawn.
+- **Asymmetric routing.** In the first routing (on the first-cut comparator) the tracks of fn and fp were packed independently and a latch node ran beside fn only, with 2.25 fF from qb to fn against 0.5 fF to fp, and 2.1 fF from clk to outp against 0.7 fF to outn. At 5 mV overdrive and ss_hot the output never fell. The same happened later when the whole delay chain sat on one side of the rows. Mirrored nets now share one track where their spans allow, their spines are mirrored about the pair's centre line, devices right of the centre use their left stripe as drain, and the delay chain is split over both row ends. Both polarities are decided since.
+- **Notches between via pads.** A 0.3 µm metal3 spine under 0.42 µm via2 pads left 0.18 µm notches between pads on adjacent tracks (met3.2). Spines and pads are both 0.34 µm wide now. A 0.14 µm metal2 track under 0.26 µm via1 pads gave the same fault in metal2 (met2.2), so tracks are 0.26 µm wide.
+- **Tap cell in the wrong units.** The tie cells were painted before the script set internal units, so Magic read the coordinates as lambda and drew them twice the size over their neighbours (534 errors). The script sets `units internal` and `snap internal` before it paints anything.
+
+- **Where the extracted slice loses its time.** Probing the slice under test in cmp_delay at ss_hot (5 mV about its own transition, nominal) puts the release of the precharge 0.84 ns after its clock leaf against 0.38 ns on the schematic, because the slow pull-down of the delay chain and the tap boost now drive 13 fF more on clki and 16 fF more on clkd. From the release, fn takes 1.74 ns to fall to 1.2 V against 1.0 ns (15 fF more on fn and fp, 8 fF more on each pair drain), the second stage 0.73 ns against 0.42 ns to switch, and the latch 0.33 ns against 0.24 ns. No single net holds the loss, so decision_delay stays open.
 
 ## Converter
 
@@ -70,3 +74,10 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Clock-pin energy from the positive part of the pin current.** Integrating only the inward current on 100 ps print points read 264 to 293 fJ per conversion for the two clock pins, because the pin current rings about zero. The net charge into each pin while it is high reads 80 fJ and is what cmp_energy prints.
 - **Slice benches with real neighbours are slow.** Fifteen slices and a copy of the clock trunk and leaves make cmp_offset take 138 s of CPU for its 31 cycles at tt, against the 12 s aimed at, cmp_delay 170 to 200 s at the slow corners and adc_transitions 15 to 18 minutes for 134 cycles of the whole core.
 - **Offset search window too narrow at the top tap.** Among its neighbours the slice at the 1.45 V tap switches 11 to 16 mV above its tap at ss_cold (cmp_offset, mismatch samples), close to the first search window of ±17.5 mV, so a sample just outside it would have voided the run. The coarse staircase now spans ±30 mV in 4 mV steps, and the fine one covers 4.5 mV in 0.25 mV steps, 39 cycles in all.
+- **The offset search dominated CI.** With fourteen clocked neighbours the coarse and fine staircases took 45 cycles, 140 to 165 s a run, and the offset row's 360 runs would have taken about 16 CPU-hours on the extracted slice. cmp_offset now finds the transition by successive approximation in one run. Six trials halve a 64 mV window about the tap to 1 mV, and each trial's decision is held on a bench sample-and-hold that sets the next level. A run takes about 50 s at ss_hot on the extracted slice. At tt and 1.1 V the nominal slice read -11.25 mV (seven trials) against -10.4 mV from the staircase, within the staircase's step and the slice's decision history.
+- **Neighbours with their extraction.** Extracted neighbours made every slice bench about a fifth slower, and moved the offset of two mismatch samples at ss_hot and 0.75 V by 0.5 and 1.0 mV. The neighbours are now the slice's schematic, and only the slice under test is extracted.
+- **The sign-off settings double the analysis.** Under the command's ngspice settings one cmp_offset run (ss_cold, extracted) took 88 s of analysis, against 54 s with the same settings less the HSPICE compatibility mode and 43 s with none of them, while the expansion of the kit's subcircuits took 6 s against 45 s with none. Every bench time quoted here was taken under the command's settings.
+- **The ramp and the other converter benches in CI's time.** On the revised comparator a 300 ns piece of the converter took 120 s of analysis with the encoder in d_cosim and 58 s without it, and ss_cold ran about a third slower than tt, so the sixteen ramps alone would have filled two hours of the machine. adc_ramp, adc_dynamic and adc_wakeup now print the encoder's inputs and replay them through the RTL in Icarus, with each line taken where it crosses vdd/2, as the d_cosim bridge takes it. adc_function and adc_powerdown keep the encoder in d_cosim, so the logic still acts inside one whole-converter run. The ramp runs 12 conversions per LSB (±0.08 LSB) between 1 LSB below tap 1 and 1 LSB above tap 15, and 4 per LSB over the 2 LSB past each end, and post refuses a record whose end transitions fall on the fast part. `make fine-ramp` runs 100 per LSB outside CI.
+- **Replay that refused late decisions.** The first replay failed a run whenever a thermometer line was between levels, or moved in the same print step, at a fall of clk_logic. At the slow corners the extracted slices decide within about half a nanosecond of that fall near their thresholds, so such a run would have given no figure. The replay now takes each line where it crosses vdd/2, interpolated between printed points, in the order in which the lines cross, and the known-answer tests check a decision just before and just after the fall.
+- **Staircase edges on a level's bound.** With six cycles a level, an edge that landed on a level's last bound was counted or not depending on rounding, so one level checked five conversions. Edges within rounding of a bound now count as inside.
+
