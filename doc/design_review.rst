@@ -70,7 +70,7 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R11
      - serious
      - cmp_delay at ss_cold, 0.75 V tap, ±5 mV. The slice benches loaded vin with fourteen static input gates that never switch, so they never drew the turn-on charge of fourteen real slices. With fourteen clocked slices at their own taps the first cut's rising decision takes 2.92 ns against 2.00 ns on the old bench.
-     - cmp_offset and cmp_delay load vin with fourteen clocked neighbour slices at their own taps, on the vin bus and the same clock leaf. cmp_delay prints the rising and falling decisions apart.
+     - cmp_offset and cmp_delay load vin with fourteen clocked neighbour slices at their own taps, on the vin bus and a copy of the clock tree's leaves. The slice under test is the extracted one and its neighbours are the schematic slice. cmp_delay prints the rising and falling decisions apart.
      - Rows decision_delay and offset_sigma at every corner where they run (CI).
    * - R12
      - serious
@@ -85,13 +85,13 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R14
      - serious
      - dnl at ss_cold, mismatch sample 3 of the first cut. The ramp stopped at 1.525 V, code 15 never came and the run still gave a DNL figure. The ramp's 20 conversions per LSB resolve DNL only to ±0.05 LSB.
-     - The ramp overdrives both ends by at least 2 LSB, a record that misses an end code gives no DNL figure and fails, and the resolution is printed beside the figure. A fine ramp at 100 conversions per LSB is a make target outside CI.
+     - The ramp overdrives both ends by 2 LSB, a record that misses an end code gives no DNL figure and fails, and the resolution is printed beside the figure. To fit CI's time the ramp runs 12 conversions per LSB (±0.08 LSB) over the range and 4 per LSB past its ends, and a record whose end transitions fall on the fast part fails. A fine ramp at 100 conversions per LSB is a make target outside CI.
      - Rows dnl and missing_codes at every corner (CI), a known-answer test for the missing end code (pytest), and make fine-ramp.
    * - R15
      - minor
      - Datasheet timing figures came from checking runs that were not in the project, and nothing tested post.py's latency or code reading, so a latency one or two cycles longer than stated still passed the staircase.
      - Each cited timing figure comes from a committed checking bench. post.py has known-answer tests on synthetic records (known latency, swapped bits, valid missing).
-     - pytest (CI), and the checking benches (make checks, outside CI).
+     - pytest (CI), and the checking benches chk_clock and chk_ladder (make checks, outside CI). The precharge release has no committed bench yet, so the datasheet gives no figure for it.
    * - R16
      - minor
      - The first-stage tail (nfet_01v8 2/1 on clk) ran in triode at both ends of the tap range, so it did not limit the current spread that its written reason claimed. clk_logic carried 15 fF against about 50 fF of encoder flip-flops.
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R20
      - serious
      - One whole sign-off run on 8 cores. With fourteen neighbours in cmp_offset at 40 s a run, 360 runs cost 240 CPU-minutes, about 54 minutes in all.
-     - cmp_offset finds the transition with a coarse then a fine staircase in about 30 cycles. CI prints the run's time.
+     - cmp_offset finds the transition by successive approximation in six cycles of one run, the ramp, the tone and the wake-up runs replay the encoder's inputs through the RTL outside ngspice, and CI prints the run's time.
      - The CI log's time for the whole run.
    * - R21
      - serious
@@ -126,4 +126,4 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
      - serious
      - power at tt with the study's comparators, which draw 1.1 to 1.2 pJ per slice per conversion with their clock pins, about 1.8 mW for fifteen slices, so the macro reaches 2.4 to 2.7 mW.
      - Each slice is held to about 0.85 pJ per conversion, its energy is printed by its own bench, and the clock tree's drivers fall to about 0.25 mW.
-     - Row power at tt (CI), and cmp_energy's figure.
+     - Row power at tt (CI, pending), and cmp_energy's figure (make checks).
