@@ -46,6 +46,11 @@ class Linearity:
         """One conversion more or less in a code, in LSB."""
         return float(1.0 / self.counts[1:-1].mean())
 
+    @property
+    def dnl_bound(self):
+        """Largest |DNL| that the counts allow, since a code's count may be short by one conversion."""
+        return self.worst_dnl + self.resolution
+
 
 def missing_codes(codes):
     counts = np.bincount(_codes(codes), minlength=CODES)

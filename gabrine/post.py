@@ -225,7 +225,9 @@ def ramp(run):
     except MeasureError as error:
         raise MeasureError(str(error), found) from None
     return {
-        "dnl_lsb": result.worst_dnl,
+        # the row takes the bound, so that a code wider than 0.5 LSB cannot read 0.5
+        "dnl_lsb": result.dnl_bound,
+        "dnl_histogram_lsb": result.worst_dnl,
         "dnl_resolution_lsb": result.resolution,
         "inl_lsb": result.worst_inl,
         **found,

@@ -26,6 +26,18 @@ def test_wide_and_narrow_code(wide, narrow):
     assert result.worst_dnl == pytest.approx(0.6)
 
 
+@pytest.mark.parametrize("width, fails", [(1.55, True), (1.40, False)])
+def test_dnl_bound_catches_a_code_just_over_half_an_lsb(width, fails):
+    # 12 conversions per LSB, with the wide code starting just above a conversion
+    per_lsb = 12
+    edges = np.concatenate(([0.0], np.cumsum([2.0] + [1.0] * 4 + [width] + [1.0] * 9 + [2.0])))
+    levels = (np.arange(1, edges[-1] * per_lsb) - 0.001 * per_lsb) / per_lsb
+    codes = np.searchsorted(edges, levels, side="right") - 1
+    result = ramp_linearity(np.clip(codes, 0, 15))
+    assert result.worst_dnl <= 0.5 + 1e-9
+    assert (result.dnl_bound > 0.5) == fails
+
+
 @pytest.mark.parametrize("order", [(0.3, -0.5), (-0.5, 0.3)])
 def test_worst_dnl_picks_the_larger_magnitude_in_either_order(order):
     counts = [20] * 16

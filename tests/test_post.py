@@ -62,7 +62,8 @@ def test_ideal_ramp(tmp_path):
     figures = post.ramp(ramp_run(tmp_path))
     assert figures["missing_codes"] == 0
     assert figures["dnl_resolution_lsb"] == pytest.approx(1 / deck_params("adc_ramp")["per_lsb"])
-    assert figures["dnl_lsb"] <= figures["dnl_resolution_lsb"] + 1e-9
+    assert figures["dnl_histogram_lsb"] <= figures["dnl_resolution_lsb"] + 1e-9
+    assert figures["dnl_lsb"] == pytest.approx(figures["dnl_histogram_lsb"] + figures["dnl_resolution_lsb"])
     assert figures["conversions"] == round(deck_params("adc_ramp")["tramp"] * FCLK)
 
 

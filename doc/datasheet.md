@@ -1,6 +1,6 @@
 # Gabrine datasheet
 
-Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. It is meant for the signal-strength and AGC path of a duty-cycled receiver, where a valid code must be available within ten clock cycles of wake-up. Every figure in this document comes from simulation of the schematic with estimated wire loads, except those of the drawn slice under Area, which come from its extracted layout. The macro has not been drawn, so its area is an estimate.
+Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. It is meant for the signal-strength and AGC path of a duty-cycled receiver, where a valid code must be available within ten clock cycles of wake-up. The comparator slice is drawn and extracted, and every converter figure below is simulated with the extracted slice in all fifteen places. The ladder and the clock block are simulated from their schematics with estimated wire loads, and the encoder runs as RTL. The macro as a whole has not been drawn, so its area is an estimate.
 
 ## Pins
 
@@ -18,7 +18,7 @@ Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. I
 
 Code k means vrefl + k·LSB ≤ vin < vrefl + (k+1)·LSB, with LSB = (vrefh − vrefl)/16 = 50 mV. Tap k of the ladder sits on the transition from code k−1 to code k.
 
-Each comparator samples vin on the rising edge of its clock leaf, which follows the pin clock by 0.28 to 0.47 ns over the corners. The first-stage precharge is released 0.37 ns (ff_hot) to 0.69 ns (ss_hot) after the tail turns on, so vin has mostly recovered from the turn-on charge of the fifteen input pairs before integration starts. The decision reaches the SR latch within 2.5 ns at 5 mV overdrive. The encoder registers the thermometer code on the falling edge, copies it on the next rising edge, removes single bubbles with a three-input majority filter and counts the ones. The code appears two clock cycles after the sampling edge.
+Each comparator samples vin on the rising edge of its clock leaf, which follows the pin clock by 0.28 to 0.47 ns over the corners. Its input pair (nfet_01v8_lvt, 12/0.5 µm in two fingers) integrates onto fn and fp once the precharge is released by a delay chain in the slice. The release comes earlier at the low taps, where the pair is slowest, through a boost gated by the slice's own tap. Charge-compensation devices on vin return most of the charge that the pair draws, two of them clocked and two fired by the slice's own decision, and a tail cut driven by the decision stops the first stage until reset. The decision is held by the SR latch through the reset phase. The encoder registers the thermometer code on the falling edge, copies it on the next rising edge, removes single bubbles with a three-input majority filter and counts the ones. The code appears two clock cycles after the sampling edge.
 
 | Timing | Value |
 |---|---|
@@ -30,11 +30,11 @@ Each comparator samples vin on the rising edge of its clock leaf, which follows 
 
 Only the sampling edge of the comparator clocks is sharp. The reset edges (clk falling, clkb rising) take 240 to 390 ps and arrive 0.88 to 1.40 ns after the falling pin edge, which leaves more than 3.5 ns of reset.
 
-The precharge release times come from the cmp_delay fixture at the four corners with the internal clkd node probed, outside CI. The other block figures come from the checking benches below. The converter rows that cover the same behaviour (decision_delay, wakeup, first_valid_code) are run in CI.
+The block figures come from the checking benches below, which are not part of CI. The converter rows that cover the same behaviour (decision_delay, wakeup, first_valid_code) are run in CI. No committed bench measures the precharge release yet, so no figure is given for it.
 
 ### Block checks
 
-Each figure was run by `make checks` (`signoff sim signoff/gabrine.toml chk_clock chk_ladder --corner tt,ss_hot,ss_cold,ff_hot`) on the schematic without mismatch. chk_clock loads every clk leaf with 40 fF and every clkb leaf with 20 fF of slice pin and 3 fF of wire, and clk_logic with 83 fF. chk_ladder loads every tap with 23 fF and holds pd high for 300 ns.
+Each figure was run by `make checks` (`signoff sim benches/checks.toml chk_clock chk_ladder --corner tt,ss_hot,ss_cold,ff_hot`) on the schematic without mismatch. chk_clock loads every clk leaf with 40 fF and every clkb leaf with 20 fF of slice pin and 3 fF of wire, and clk_logic with 83 fF. chk_ladder loads every tap with 23 fF and holds pd high for 300 ns.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
