@@ -27,13 +27,13 @@ which runs `signoff sim benches/checks.toml chk_ladder chk_clock cmp_delay adc_t
 | clk rise, 10 to 90% (trise) | chk_clock | 83 ps | 99 ps | 116 ps | 74 ps |
 | Clock block current in power-down (leakage_na) | chk_clock | 5.7 nA | 13.1 nA | 4.2 nA | 5.7 nA |
 | Decision delay, 5 mV at the 0.75 V tap (delay_ns) | cmp_delay | 3.04 ns | 2.65 ns | 3.81 ns | 2.10 ns |
-| Transition error at tap 1 | adc_transitions | −0.5 mV | +1.3 mV | +0.3 mV | +0.5 mV |
-| Transition error at tap 2 | adc_transitions | +0.3 mV | +0.3 mV | −0.6 mV | +1.2 mV |
-| Transition error at tap 8 | adc_transitions | −18.6 mV | −14.5 mV | −22.0 mV | −3.4 mV |
-| Transition error at tap 14 | adc_transitions | −12.3 mV | −18.3 mV | −13.4 mV | −19.3 mV |
+| Transition error at tap 1 | adc_transitions | −0.5 mV | +0.3 mV | +0.3 mV | −0.5 mV |
+| Transition error at tap 2 | adc_transitions | +0.3 mV | −0.7 mV | −0.6 mV | +0.2 mV |
+| Transition error at tap 8 | adc_transitions | −18.6 mV | −15.5 mV | −22.0 mV | −4.4 mV |
+| Transition error at tap 14 | adc_transitions | −12.3 mV | −19.3 mV | −13.4 mV | −20.3 mV |
 | Transition error at tap 15 | adc_transitions | −9.5 mV | below its window (level 1.422 V against 1.443 V) | −8.3 mV | below its window (level 1.426 V against 1.445 V) |
 
-At ff_hot_1v62 and ff_cold_rc_high the tap 15 transition lies at the first level of its window, so adc_transitions gives no figure there. The transition errors at taps 1, 2, 8 and 14 of those two crossings are read from the levels and tap voltages that the same runs print.
+At ff_hot_1v62 and ff_cold_rc_high the tap 15 transition lies at the first level of its window, so adc_transitions gives no figure there. The transition errors at taps 1, 2, 8 and 14 of those two crossings are read from the levels and tap voltages that the same runs print, less half a 2 mV step, as the bench takes them.
 
 ## What the crossings show
 
