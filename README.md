@@ -56,7 +56,8 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | `make demo` | Runs the whole converter on transistors at tt over a staircase of the sixteen code centres and prints the codes read at each level. |
 | `make layout` | Draws the comparator slice in Magic from layout/gabrine_slice.tcl into build/layout/gabrine_slice.gds (part of `make all`). |
 | `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`). |
-| `make checks` | Runs the block checks behind the datasheet's timing figures (chk_clock and chk_ladder) at the four corners. Not part of CI, a few minutes. |
+| `make checks` | Runs the block checks behind the datasheet's timing figures (chk_clock and chk_ladder) at the four corners and the slice's energy (cmp_energy) at tt, from benches/checks.toml. Not part of CI, a few minutes. |
+| `make crossings` | Runs each block's shortest bench at the four crossings of the ranges that the corners leave out (doc/crossings.md). Not part of CI, about 40 CPU-minutes. |
 | `make fine-ramp` | Runs the ramp at 100 conversions per LSB at tt and ss_cold over the dnl row's four mismatch samples (benches/fine_ramp.toml). Not part of CI, about an hour of one core per run. `JOBS=N` sets the parallel runs (3 by default). |
 
 `signoff sim signoff/gabrine.toml BENCH --corner tt` runs one bench at one corner while designing.
@@ -66,12 +67,12 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | Folder | Contents |
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
-| rtl/ | The encoder, its d_cosim wrapper and the testbench that replays the ramp benches' encoder inputs |
+| rtl/ | The encoder, its d_cosim wrapper and the testbench that replays the printed encoder inputs of adc_ramp, adc_dynamic and adc_wakeup |
 | layout/ | The Magic script that draws gabrine_slice |
-| benches/ | ngspice decks, one per bench, and the fine ramp's configuration |
+| benches/ | ngspice decks, one per bench, and the configurations of the runs outside CI (checks.toml, fine_ramp.toml) |
 | gabrine/ | Python stimulus, measurements and the benches' post-processing |
 | tests/ | pytest known-answer tests, with cases/ and faults/ |
 | signoff/ | The sign-off configurations (the converter, and the drawn slice of kind analog), the copy of the locked limits and the pending list |
-| doc/ | Datasheet, design review table, design notes, the slice's layout plot and the script that draws it |
+| doc/ | Datasheet, crossings, design review table, design notes, the slice's layout plot and the script that draws it |
 
 Python packages come from requirements.txt: numpy, scipy, pytest and matplotlib, all served as named.
