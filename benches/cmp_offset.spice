@@ -7,7 +7,7 @@ cmp_offset: slice offset among fourteen clocked neighbours, successive approxima
 
 * six trials halve a 64 mV window about the tap down to 1 mV, one trial per cycle
 .param period={1/fclk} tfirst={period/2}
-.param settle=0 span=32m bits=6
+.param settle=1 span=32m bits=6
 .param low={vcm-span}
 .param tstop={(settle+bits+0.5)*period}
 

@@ -243,44 +243,36 @@ cvin vin vss 45f
 * the slice under test and its fourteen neighbours, each q loaded by an encoder flip-flop input and its wire
 xdut vin tap_dut pin_clk_dut pin_clkb_dut q_dut supply_dut vss gabrine_slice
 cload_dut q_dut vss 9f
-xslice_n1 vin tap_n1 clk_n1 clkb_n1 q_n1 vdd vss neighbour_slice
+xslice_n1 vin tap_n1 clk_n1 clkb_n1 q_n1 vdd vss gabrine_slice
 cload_n1 q_n1 vss 9f
-xslice_n2 vin tap_n2 clk_n2 clkb_n2 q_n2 vdd vss neighbour_slice
+xslice_n2 vin tap_n2 clk_n2 clkb_n2 q_n2 vdd vss gabrine_slice
 cload_n2 q_n2 vss 9f
-xslice_n3 vin tap_n3 clk_n3 clkb_n3 q_n3 vdd vss neighbour_slice
+xslice_n3 vin tap_n3 clk_n3 clkb_n3 q_n3 vdd vss gabrine_slice
 cload_n3 q_n3 vss 9f
-xslice_n4 vin tap_n4 clk_n4 clkb_n4 q_n4 vdd vss neighbour_slice
+xslice_n4 vin tap_n4 clk_n4 clkb_n4 q_n4 vdd vss gabrine_slice
 cload_n4 q_n4 vss 9f
-xslice_n5 vin tap_n5 clk_n5 clkb_n5 q_n5 vdd vss neighbour_slice
+xslice_n5 vin tap_n5 clk_n5 clkb_n5 q_n5 vdd vss gabrine_slice
 cload_n5 q_n5 vss 9f
-xslice_n6 vin tap_n6 clk_n6 clkb_n6 q_n6 vdd vss neighbour_slice
+xslice_n6 vin tap_n6 clk_n6 clkb_n6 q_n6 vdd vss gabrine_slice
 cload_n6 q_n6 vss 9f
-xslice_n7 vin tap_n7 clk_n7 clkb_n7 q_n7 vdd vss neighbour_slice
+xslice_n7 vin tap_n7 clk_n7 clkb_n7 q_n7 vdd vss gabrine_slice
 cload_n7 q_n7 vss 9f
-xslice_n8 vin tap_n8 clk_n8 clkb_n8 q_n8 vdd vss neighbour_slice
+xslice_n8 vin tap_n8 clk_n8 clkb_n8 q_n8 vdd vss gabrine_slice
 cload_n8 q_n8 vss 9f
-xslice_n9 vin tap_n9 clk_n9 clkb_n9 q_n9 vdd vss neighbour_slice
+xslice_n9 vin tap_n9 clk_n9 clkb_n9 q_n9 vdd vss gabrine_slice
 cload_n9 q_n9 vss 9f
-xslice_n10 vin tap_n10 clk_n10 clkb_n10 q_n10 vdd vss neighbour_slice
+xslice_n10 vin tap_n10 clk_n10 clkb_n10 q_n10 vdd vss gabrine_slice
 cload_n10 q_n10 vss 9f
-xslice_n11 vin tap_n11 clk_n11 clkb_n11 q_n11 vdd vss neighbour_slice
+xslice_n11 vin tap_n11 clk_n11 clkb_n11 q_n11 vdd vss gabrine_slice
 cload_n11 q_n11 vss 9f
-xslice_n12 vin tap_n12 clk_n12 clkb_n12 q_n12 vdd vss neighbour_slice
+xslice_n12 vin tap_n12 clk_n12 clkb_n12 q_n12 vdd vss gabrine_slice
 cload_n12 q_n12 vss 9f
-xslice_n13 vin tap_n13 clk_n13 clkb_n13 q_n13 vdd vss neighbour_slice
+xslice_n13 vin tap_n13 clk_n13 clkb_n13 q_n13 vdd vss gabrine_slice
 cload_n13 q_n13 vss 9f
-xslice_n14 vin tap_n14 clk_n14 clkb_n14 q_n14 vdd vss neighbour_slice
+xslice_n14 vin tap_n14 clk_n14 clkb_n14 q_n14 vdd vss gabrine_slice
 cload_n14 q_n14 vss 9f
 
 * current meters for the energy of the slice under test
 vmeter_supply vdd supply_dut 0
 vmeter_clk clk_dut pin_clk_dut 0
 vmeter_clkb clkb_dut pin_clkb_dut 0
-
-* The neighbours are the slice's schematic, so that only the slice under test carries its
-* extraction. Extracted neighbours cost about a fifth more time on each of the 360 offset
-* runs, and moved the offset of two samples at ss_hot and 0.75 V by 0.5 and 1.0 mV.
-.subckt neighbour_slice vin vref clk clkb q vdd vss
-xcomparator vin vref clk clkb outp outn vdd vss gabrine_comparator
-xlatch outp outn q vdd vss gabrine_srlatch
-.ends neighbour_slice

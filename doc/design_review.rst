@@ -150,8 +150,8 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R27
      - minor
      - The neighbours in cmp_offset and cmp_delay carry no extracted wiring, so the shared clock leaf and vin see less load than in the converter and the delay reads optimistic once it nears the limit.
-     - Measured. All-extracted neighbours moved the offset of two samples at ss_hot by 0.5 and 1.0 mV. The converter benches carry every slice extracted.
-     - The comparison in the design notes, and rows transitions, function and dnl (CI).
+     - Taken. Schematic neighbours moved the slice under test at ss_cold to read high 31 mV below its tap, so every slice of the slice benches is the extracted one.
+     - Row offset_sigma at ss_cold (CI), and the note in the design notes.
    * - R28
      - minor
      - Configurations outside CI. If the make targets' configuration stood in signoff/, CI would run it, and a model or bench that took its taps from a moved check would have none.

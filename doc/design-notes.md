@@ -75,7 +75,7 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Slice benches with real neighbours are slow.** Fifteen slices and a copy of the clock trunk and leaves make cmp_offset take 138 s of CPU for its 31 cycles at tt, against the 12 s aimed at, cmp_delay 170 to 200 s at the slow corners and adc_transitions 15 to 18 minutes for 134 cycles of the whole core.
 - **Offset search window too narrow at the top tap.** Among its neighbours the slice at the 1.45 V tap switches 11 to 16 mV above its tap at ss_cold (cmp_offset, mismatch samples), close to the first search window of ±17.5 mV, so a sample just outside it would have voided the run. The coarse staircase now spans ±30 mV in 4 mV steps, and the fine one covers 4.5 mV in 0.25 mV steps, 39 cycles in all.
 - **The offset search dominated CI.** With fourteen clocked neighbours the coarse and fine staircases took 45 cycles, 140 to 165 s a run, and the offset row's 360 runs would have taken about 16 CPU-hours on the extracted slice. cmp_offset now finds the transition by successive approximation in one run. Six trials halve a 64 mV window about the tap to 1 mV, and each trial's decision is held on a bench sample-and-hold that sets the next level. A run takes about 50 s at ss_hot on the extracted slice. At tt and 1.1 V the nominal slice read -11.25 mV (seven trials) against -10.4 mV from the staircase, within the staircase's step and the slice's decision history.
-- **Neighbours with their extraction.** Extracted neighbours made every slice bench about a fifth slower, and moved the offset of two mismatch samples at ss_hot and 0.75 V by 0.5 and 1.0 mV. The neighbours are now the slice's schematic, and only the slice under test is extracted.
+- **Schematic neighbours broke the offset bench.** To save time the neighbours in the slice benches were once made the slice's schematic, with only the slice under test extracted. At ss_hot and 0.75 V two mismatch samples moved by 0.5 and 1.0 mV, but at ss_cold the slice under test then read high at every trial down to 31 mV below its tap, at 1.1 V and 1.45 V, nominal and with mismatch, so every run gave no figure. The schematic neighbours decide about 1.7 ns earlier than the extracted slice and fire their compensation while it still integrates. All fifteen slices of the slice benches are the extracted slice again.
 - **The sign-off settings double the analysis.** Under the command's ngspice settings one cmp_offset run (ss_cold, extracted) took 88 s of analysis, against 54 s with the same settings less the HSPICE compatibility mode and 43 s with none of them, while the expansion of the kit's subcircuits took 6 s against 45 s with none. Every bench time quoted here was taken under the command's settings.
 - **The ramp and the other converter benches in CI's time.** On the revised comparator a 300 ns piece of the converter took 120 s of analysis with the encoder in d_cosim and 58 s without it, and ss_cold ran about a third slower than tt, so the sixteen ramps alone would have filled two hours of the machine. adc_ramp, adc_dynamic and adc_wakeup now print the encoder's inputs and replay them through the RTL in Icarus, with each line taken where it crosses vdd/2, as the d_cosim bridge takes it. adc_function and adc_powerdown keep the encoder in d_cosim, so the logic still acts inside one whole-converter run. The ramp runs 12 conversions per LSB (±0.08 LSB) between 1 LSB below tap 1 and 1 LSB above tap 15, and 4 per LSB over the 2 LSB past each end, and post refuses a record whose end transitions fall on the fast part. `make fine-ramp` runs 100 per LSB outside CI.
 - **Replay that refused late decisions.** The first replay failed a run whenever a thermometer line was between levels, or moved in the same print step, at a fall of clk_logic. At the slow corners the extracted slices decide within about half a nanosecond of that fall near their thresholds, so such a run would have given no figure. The replay now takes each line where it crosses vdd/2, interpolated between printed points, in the order in which the lines cross, and the known-answer tests check a decision just before and just after the fall.
