@@ -61,31 +61,31 @@ When pd falls the ladder switch closes and the synchroniser clears on the second
 
 ## Performance
 
+The figures below are for the revised comparator with the drawn slice extracted in every place, the ladder and clock block as schematics and the encoder as RTL. The whole `signoff run signoff/gabrine.toml` of this design needs more than CI's two hours on 8 cores (see the design notes), so no complete run exists. Each figure names the run that made it: "CI run" is the clean-clone `bash .ci/run` of commit d5955a8, whose staircase and ramp benches are the present ones, stopped before its end (that commit printed the histogram figure as dnl_lsb, and the bound is that figure plus its printed resolution), and "sim" is `signoff sim signoff/gabrine.toml BENCH --corner CORNER`. A row that names fewer corners or samples than its limit asks for was not run at the others.
+
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| function_tt: wrong codes, 16-level staircase | 0 | 0 of 128 | tt | adc_function | met |
-| function: wrong codes, 16-level staircase | 0 | 24 at ss_cold, 0 at tt, ss_hot and ff_hot | every corner | adc_function | pending |
-| dnl: largest \|DNL\|, codes 1 to 14 | 0.5 LSB | 0.48 LSB (first cut's ramp) | ss_cold, sample 2 (16 runs from 0.22) | adc_ramp, 4 mismatch samples | to be run again |
-| missing_codes | 0 | 1 (code 15, first cut's ramp) | ss_cold, sample 3 (0 in the other 15 runs) | adc_ramp, 4 mismatch samples | pending |
-| offset_sigma, 0.75 to 1.45 V | 5 mV | 8.2 mV | ss_cold, 1.45 V (6.6 mV at best) | cmp_offset, 30 samples | pending |
-| offset_sigma_stretch | 3 mV | 8.2 mV | ss_cold, 1.45 V | cmp_offset, 30 samples | stretch, missed |
-| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 2.36 ns | ss_hot (2.00 ns at ss_cold) | cmp_delay | met |
-| kickback, peak on any tap | 12 mV | 2.9 mV | ff_hot (2.4 mV at tt, 2.1 at ss_hot, 2.0 at ss_cold) | adc_dynamic | met |
-| power, full-scale 48.4 MHz tone | 2 mW | 1.55 mW, analog blocks only | tt | adc_dynamic | met (encoder share pending) |
-| wakeup, vin 1.1 V | 100 ns | 75 ns | every corner | adc_wakeup | met |
-| wakeup_span, vin 0.925 and 1.325 V | 100 ns | 75 ns | every corner | adc_wakeup | met |
-| first_valid_code | 1 LSB | 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup | met |
-| pd_current, clock running | 10 µA | 3.9 µA, analog blocks only | ff_hot (15 nA at tt) | adc_powerdown | met (encoder share pending) |
+| function_tt: wrong codes, 16-level staircase | 0 | 48 of 96 | tt | adc_function, CI run | pending |
+| function | 0 | 48 at tt, 6 at ff_hot, 0 at ss_hot and ss_cold | every corner | adc_function, CI run | pending |
+| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.30 to 0.47 LSB (histogram 0.21 to 0.38, ±0.09 LSB) | tt, 4 mismatch samples | adc_ramp, CI run | other corners not finished |
+| missing_codes | 0 | 0 | tt, 4 mismatch samples | adc_ramp, CI run | other corners not finished |
+| offset_sigma, 0.75 to 1.45 V | 5 mV | 3.45 mV on the schematic | ss_cold, 1.45 V, 20 samples | cmp_offset before its search was changed, sim | extracted 30-sample runs not finished |
+| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 3.81 ns extracted, 2.08 ns schematic | ss_hot (4.16 and 2.14 ns at ss_cold) | cmp_delay, sim with and without `--schematic` | pending |
+| kickback, peak on any tap | 12 mV | 4.7 mV | tt | adc_dynamic, sim | other corners not run |
+| power, full-scale 48.4 MHz tone | 2 mW | 2.76 mW, analog blocks only | tt | adc_dynamic, sim | pending |
+| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | tt, vin 1.1 V | adc_wakeup, sim | other corners and inputs not run |
+| pd_current, clock running | 10 µA | not run on this design | | adc_powerdown | |
+| transitions (project row) | 10 mV | 5.8 to 13.4 mV on the schematic, up to 22 mV extracted | tap 8, ss_hot (schematic), tap 8 at the crossings (extracted) | adc_transitions, sim and make crossings | pending |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
 
-After the clock tree was lightened, the encoder loads were added to the core and the measures of adc_dynamic moved to true time points, the rows function_tt, power, kickback and pd_current were run again with `signoff sim signoff/gabrine.toml BENCH --corner CORNER` (power and pd_current at tt and kickback at every corner on the final tree, function_tt with the clk_logic leaf at half its final size). The other figures are from the first full run. The ramp now runs from 0.6 to 1.6 V, and a record without code 0 or code 15 gives no DNL, so the dnl and missing_codes rows must be run again at every corner. At tt without mismatch the new ramp gives 0.057 LSB with a resolution of ±0.05 LSB (adc_ramp, tt, `--samples 0`, clk_logic leaf at half its final size).
+On the extracted converter the transition at tap 8 lies more than 25 mV below its tap at tt, so every staircase level from 1.075 V up reads one code high, while the ramp's DNL stays within its limit because the shift spreads over several codes (INL 0.53 to 0.58 LSB at tt, adc_ramp, CI run). The slices at the low taps release early and fire their own compensation while slice 8 still integrates.
 
-The transistor-level converter also reads 23.6 dB SNDR (3.6 ENOB) from 64 coherent conversions of a full-scale 48.4 MHz tone at tt, and leaves 10 mV·ns of error on vin 1 to 2 ns after each clock edge (adc_dynamic, tt, figures sndr_db and vin_error_mv_ns, judged by no row).
+The converter also reads 22.1 dB SNDR from 64 coherent conversions of a full-scale 48.4 MHz tone at tt, and leaves 51 mV·ns of error on vin 1 to 2 ns after each clock edge (adc_dynamic, tt, sim, figures sndr_db and vin_error_mv_ns, judged by no row).
 
-Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone. The encoder runs as RTL in these runs, so its share of power and power-down current is not yet included. The clock block alone draws 0.60 mW at tt with the planned comparator's pin loads (40 fF per clk leaf, 20 fF per clkb leaf), of which 0.29 mW goes into its own drivers and wires and the rest into the pins (chk_clock, tt). Offset is the sigma of 30 fixed-seed mismatch samples of one slice, with the reference through an 800 Ω and 4 pF tap equivalent and vin loaded by fourteen more input gates.
+Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone, 2.49 mW from vdd and 0.27 mW in the ladder at tt. The encoder runs as RTL, so its share is not included. One slice draws 851 fJ a conversion with its clock pins on the schematic (cmp_energy, tt, make checks), and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks). Offset is the sigma over fixed-seed mismatch samples of one slice among fourteen clocked neighbour slices at their own taps, each tap through its ladder Thevenin resistance and capacitor.
 
 ## Area
 
