@@ -19,31 +19,25 @@ The design is described in doc/datasheet.md. The plan's review findings and thei
 
 ## Results
 
-Every figure below comes from the schematic with the estimated wire loads, run by `signoff run signoff/gabrine.toml` (the sign-off command below) at the corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). Nothing has been drawn or extracted yet. The spec check of that run took 39 minutes on 8 cores. Rows marked pending are listed with their reason in signoff/pending, which CI prints.
+The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and KLayout and LVS-matched, and every converter figure is simulated with the extracted slice in all fifteen places. The design does not yet meet its specification: the extracted slice decides too slowly, the transitions at the middle and top taps move by more than 25 mV at tt and ff_hot so the staircase reads one code high there, and the converter draws 2.76 mW at tt. The whole sign-off run of this design also needs more than CI's two hours on 8 cores. Each open row stands with its reason and attempts in signoff/pending, which CI prints, and doc/datasheet.md gives the runs behind each figure ("CI run" is a clean-clone `bash .ci/run` of commit d5955a8 stopped before its end, "sim" is `signoff sim`).
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| function_tt: wrong codes, 16-level staircase | 0 | 0 of 128 | tt | adc_function | met |
-| function: wrong codes, 16-level staircase | 0 | 24 at ss_cold, 0 at tt, ss_hot and ff_hot | every corner | adc_function | pending |
-| dnl: largest \|DNL\|, codes 1 to 14 | 0.5 LSB | 0.48 LSB (first cut's ramp) | ss_cold, sample 2 (16 runs from 0.22) | adc_ramp, 4 mismatch samples | to be run again |
-| missing_codes | 0 | 1 (code 15, first cut's ramp) | ss_cold, sample 3 (0 in the other 15 runs) | adc_ramp, 4 mismatch samples | pending |
-| offset_sigma, 0.75 to 1.45 V | 5 mV | 8.2 mV | ss_cold, 1.45 V (6.6 mV at best) | cmp_offset, 30 samples | pending |
-| offset_sigma_stretch | 3 mV | 8.2 mV | ss_cold, 1.45 V | cmp_offset, 30 samples | stretch, missed |
-| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 2.36 ns | ss_hot (2.00 ns at ss_cold) | cmp_delay | met |
-| kickback, peak on any tap | 12 mV | 2.9 mV | ff_hot (2.4 mV at tt, 2.1 at ss_hot, 2.0 at ss_cold) | adc_dynamic | met |
-| power, full-scale 48.4 MHz tone | 2 mW | 1.55 mW, analog blocks only | tt | adc_dynamic | met (encoder share pending) |
-| wakeup, vin 1.1 V | 100 ns | 75 ns | every corner | adc_wakeup | met |
-| wakeup_span, vin 0.925 and 1.325 V | 100 ns | 75 ns | every corner | adc_wakeup | met |
-| first_valid_code | 1 LSB | 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup | met |
-| pd_current, clock running | 10 µA | 3.9 µA, analog blocks only | ff_hot (15 nA at tt) | adc_powerdown | met (encoder share pending) |
+| function_tt: wrong codes, 16-level staircase | 0 | 48 of 96 | tt | adc_function, CI run | pending |
+| function | 0 | 48 at tt, 6 at ff_hot, 0 at ss_hot and ss_cold | every corner | adc_function, CI run | pending |
+| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.30 to 0.47 LSB (histogram 0.21 to 0.38, ±0.09 LSB) | tt, 4 mismatch samples | adc_ramp, CI run | other corners not finished |
+| missing_codes | 0 | 0 | tt, 4 mismatch samples | adc_ramp, CI run | other corners not finished |
+| offset_sigma, 0.75 to 1.45 V | 5 mV | 3.45 mV on the schematic | ss_cold, 1.45 V, 20 samples | cmp_offset before its search was changed, sim | extracted 30-sample runs not finished |
+| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 3.81 ns extracted, 2.08 ns schematic | ss_hot (4.16 and 2.14 ns at ss_cold) | cmp_delay, sim with and without `--schematic` | pending |
+| kickback, peak on any tap | 12 mV | 4.7 mV | tt | adc_dynamic, sim | other corners not run |
+| power, full-scale 48.4 MHz tone | 2 mW | 2.76 mW, analog blocks only | tt | adc_dynamic, sim | pending |
+| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | tt, vin 1.1 V | adc_wakeup, sim | other corners and inputs not run |
+| pd_current, clock running | 10 µA | not run on this design | | adc_powerdown | |
+| transitions (project row) | 10 mV | 5.8 to 13.4 mV on the schematic, up to 22 mV extracted | tap 8, ss_hot (schematic), tap 8 at the crossings (extracted) | adc_transitions, sim and make crossings | pending |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
-
-After the clock tree was lightened, the encoder loads were added to the core and the measures of adc_dynamic moved to true time points, the rows function_tt, power, kickback and pd_current were run again with `signoff sim signoff/gabrine.toml BENCH --corner CORNER` (power and pd_current at tt and kickback at every corner on the final tree, function_tt with the clk_logic leaf at half its final size). The other figures are from the first full run. The ramp now runs from 0.6 to 1.6 V, and a record without code 0 or code 15 gives no DNL, so the dnl and missing_codes rows must be run again at every corner. At tt without mismatch the new ramp gives 0.057 LSB with a resolution of ±0.05 LSB (adc_ramp, tt, `--samples 0`, clk_logic leaf at half its final size).
-
-The transistor-level converter also reads 23.6 dB SNDR (3.6 ENOB) from 64 coherent conversions of a full-scale 48.4 MHz tone at tt, and leaves 10 mV·ns of error on vin 1 to 2 ns after each clock edge (adc_dynamic, tt, figures sndr_db and vin_error_mv_ns, judged by no row).
 
 ## Use
 
