@@ -80,4 +80,5 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **The ramp and the other converter benches in CI's time.** On the revised comparator a 300 ns piece of the converter took 120 s of analysis with the encoder in d_cosim and 58 s without it, and ss_cold ran about a third slower than tt, so the sixteen ramps alone would have filled two hours of the machine. adc_ramp, adc_dynamic and adc_wakeup now print the encoder's inputs and replay them through the RTL in Icarus, with each line taken where it crosses vdd/2, as the d_cosim bridge takes it. adc_function and adc_powerdown keep the encoder in d_cosim, so the logic still acts inside one whole-converter run. The ramp runs 12 conversions per LSB (±0.08 LSB) between 1 LSB below tap 1 and 1 LSB above tap 15, and 4 per LSB over the 2 LSB past each end, and post refuses a record whose end transitions fall on the fast part. `make fine-ramp` runs 100 per LSB outside CI.
 - **Replay that refused late decisions.** The first replay failed a run whenever a thermometer line was between levels, or moved in the same print step, at a fall of clk_logic. At the slow corners the extracted slices decide within about half a nanosecond of that fall near their thresholds, so such a run would have given no figure. The replay now takes each line where it crosses vdd/2, interpolated between printed points, in the order in which the lines cross, and the known-answer tests check a decision just before and just after the fall.
 - **Staircase edges on a level's bound.** With six cycles a level, an edge that landed on a level's last bound was counted or not depending on rounding, so one level checked five conversions. Edges within rounding of a bound now count as inside.
+- **The sign-off run does not fit CI's two hours (open).** In a clean-clone `bash .ci/run` on 8 cores, with eight runs at a time, adc_function took 1950 to 2270 s a corner with the encoder in d_cosim and adc_ramp 1310 to 1360 s a sample at tt. One cmp_offset run with fifteen extracted slices takes about 80 s alone at ss_cold and 120 s with the machine full. The offset row's 360 runs then need about 480 to 720 CPU-minutes and the ramp's sixteen about 400, against 960 CPU-minutes in two hours on 8 cores for everything. The run was stopped before its end. Cheaper slices (fewer devices, a smaller extraction) or a cheaper offset bench are needed before the extracted design can be signed off in CI. `.options klu` cut one cmp_offset run's analysis from about 62 to 40 s, but its codes were not compared, so it is not used.
 
