@@ -40,6 +40,7 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Clamp gates on the delayed clock.** Four 6/0.35 µm clamps put about 70 fF on clkd, 174 fJ per conversion through the delay chain's output stage and 186 fJ of drain refill. A weaker output NMOS in the delay chain saved nothing, since the charge is the clamp gates' and not crowbar. The clamps are 4/0.35 µm now (128 and 164 fJ), with the clocked tail at 1/0.5 µm, which keeps its on-resistance and quarters its gate. The slice then drew 1063 fJ and decided in 2.06 ns at ss_cold.
 - **Second-stage tail against delay.** With the 4/0.35 µm clamps a 2/0.15 µm tail gave 879 fJ at tt and a 1/0.15 µm tail 826 fJ, but the decision at ss_hot went to 2.20 ns (2.05 ns with 2/0.15 µm, taken with the 6/0.35 µm clamps). It is 1.5/0.15 µm.
 - **Mid taps pulled low by early releases.** With the tap gate of the study (pfet_01v8 3/0.15 µm and a pfet_01v8_lvt 0.55/0.35 µm), tap 8 moved by -15.4 mV at ss_hot and -13.2 mV at ff_hot, with taps 1 and 2 at -10 to -11 mV at ff_hot (adc_transitions). ss_cold stayed within 6.4 mV (tap 15). Slices at the low and middle taps that release early fire their state-driven compensation while tap 8 still integrates. The low-Vt tap gate is now 0.42/0.5 µm, and the clock-edge compensation device 2/0.5 µm, since it lifted vin ahead of the earliest releases at ff_hot. That brought ff_hot to 5.8 mV and tap 8 at ss_hot to -13.4 mV, but moved taps 14 and 15 at ss_cold from +3.6 and +6.4 mV to +9.7 and +10.4 mV, so the clock-edge device trades ss_cold's top taps against ff_hot's bottom taps. Tap 8 stays the worst at tt (-11.0 mV) and ss_hot, so the release still depends too gently on the tap voltage.
+- **Where the slice's energy goes.** At tt the slice draws 851 fJ per conversion with its clock pins (cmp_energy, tt, vin ±25 mV about the 1.1 V tap). The second-stage tail takes 183 fJ, the drain refill 177 fJ, the clamp gates on clkd 128 fJ, the fn/fp precharge 108 fJ, the compensation drivers and their dummies 123 fJ, the latch 77 fJ, the control pair 39 fJ, the delay chain's first stage 29 fJ, the decision NOR 26 fJ and the clock pins 71 fJ. A 10 mV shift of one gate at ss_cold and 1.45 V moves the transition by -0.25 mV for a precharge device, -1.25 mV for a drain reset and -3.0 mV for a series switch, which refers 0.2, 0.9 and 1.6 mV of the kit's pair mismatch to the input. Those steps are read on a 0.25 mV staircase with about 0.5 mV of history in the decision, so the precharge figure is an upper bound.
 
 ## Slice layout
 
@@ -81,4 +82,4 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Replay that refused late decisions.** The first replay failed a run whenever a thermometer line was between levels, or moved in the same print step, at a fall of clk_logic. At the slow corners the extracted slices decide within about half a nanosecond of that fall near their thresholds, so such a run would have given no figure. The replay now takes each line where it crosses vdd/2, interpolated between printed points, in the order in which the lines cross, and the known-answer tests check a decision just before and just after the fall.
 - **Staircase edges on a level's bound.** With six cycles a level, an edge that landed on a level's last bound was counted or not depending on rounding, so one level checked five conversions. Edges within rounding of a bound now count as inside.
 - **The sign-off run does not fit CI's two hours (open).** In a clean-clone `bash .ci/run` on 8 cores, with eight runs at a time, adc_function took 1950 to 2270 s a corner with the encoder in d_cosim and adc_ramp 1310 to 1360 s a sample at tt. One cmp_offset run with fifteen extracted slices takes about 80 s alone at ss_cold and 120 s with the machine full. The offset row's 360 runs then need about 480 to 720 CPU-minutes and the ramp's sixteen about 400, against 960 CPU-minutes in two hours on 8 cores for everything. The run was stopped before its end. Cheaper slices (fewer devices, a smaller extraction) or a cheaper offset bench are needed before the extracted design can be signed off in CI. `.options klu` cut one cmp_offset run's analysis from about 62 to 40 s, but its codes were not compared, so it is not used.
-
+- **Decisions near threshold lean on the cycles before them.** At ss_cold and 1.45 V a fine staircase that started one 0.25 mV step below the last low coarse level found the slice already high in one run, and starting it four steps lower moved the nominal transition from +11.4 to +11.9 mV. The fine staircase now starts 1 mV below the last low coarse level and spans 6 mV, 45 cycles in all. The tail node is no longer reset to vdd, which is the likely path for this memory. The memory check of the first cut has not been run again.
