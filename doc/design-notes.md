@@ -82,4 +82,4 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Replay that refused late decisions.** The first replay failed a run whenever a thermometer line was between levels, or moved in the same print step, at a fall of clk_logic. At the slow corners the extracted slices decide within about half a nanosecond of that fall near their thresholds, so such a run would have given no figure. The replay now takes each line where it crosses vdd/2, interpolated between printed points, in the order in which the lines cross, and the known-answer tests check a decision just before and just after the fall.
 - **Staircase edges on a level's bound.** With six cycles a level, an edge that landed on a level's last bound was counted or not depending on rounding, so one level checked five conversions. Edges within rounding of a bound now count as inside.
 - **The sign-off run does not fit CI's two hours (open).** In a clean-clone `bash .ci/run` on 8 cores, with eight runs at a time, adc_function took 1950 to 2270 s a corner with the encoder in d_cosim and adc_ramp 1310 to 1360 s a sample at tt. One cmp_offset run with fifteen extracted slices takes about 80 s alone at ss_cold and 120 s with the machine full. The offset row's 360 runs then need about 480 to 720 CPU-minutes and the ramp's sixteen about 400, against 960 CPU-minutes in two hours on 8 cores for everything. The run was stopped before its end. Cheaper slices (fewer devices, a smaller extraction) or a cheaper offset bench are needed before the extracted design can be signed off in CI. `.options klu` cut one cmp_offset run's analysis from about 62 to 40 s, but its codes were not compared, so it is not used.
-- **Decisions near threshold lean on the cycles before them.** At ss_cold and 1.45 V a fine staircase that started one 0.25 mV step below the last low coarse level found the slice already high in one run, and starting it four steps lower moved the nominal transition from +11.4 to +11.9 mV. The fine staircase now starts 1 mV below the last low coarse level and spans 6 mV, 45 cycles in all. The tail node is no longer reset to vdd, which is the likely path for this memory. The memory check of the first cut has not been run again.
+- **Decisions near threshold lean on the cycles before them.** At ss_cold and 1.45 V a fine staircase that started one 0.25 mV step below the last low coarse level found the slice already high in one run, and starting it four steps lower moved the nominal transition from +11.4 to +11.9 mV. The fine staircase was then started 1 mV below the last low coarse level, before the search became a successive approximation, whose trials are as exposed to this history (R25 in the design review). The tail node is no longer reset to vdd, which is the likely path for this memory. The memory check of the first cut has not been run again.
