@@ -67,15 +67,15 @@ The figures below are for the revised comparator with the drawn slice extracted 
 |---|---|---|---|---|---|
 | function_tt: wrong codes, 16-level staircase | 0 | 48 of 96 | tt | adc_function, CI run | pending |
 | function | 0 | 48 at tt, 6 at ff_hot, 0 at ss_hot and ss_cold | every corner | adc_function, CI run | pending |
-| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.30 to 0.47 LSB (histogram 0.21 to 0.38, ±0.09 LSB) | tt, 4 mismatch samples | adc_ramp, CI run | other corners not finished |
-| missing_codes | 0 | 0 | tt, 4 mismatch samples | adc_ramp, CI run | other corners not finished |
+| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.47 LSB (histogram 0.38, ±0.09 LSB) | tt, sample 4 (16 runs from 0.28, 0.45 at ss_cold) | adc_ramp, 4 mismatch samples, CI run | met |
+| missing_codes | 0 | 0 | every corner, 4 mismatch samples | adc_ramp, CI run | met |
 | offset_sigma, 0.75 to 1.45 V | 5 mV | 3.45 mV on the schematic | ss_cold, 1.45 V, 20 samples | cmp_offset before its search was changed, sim | extracted 30-sample runs not finished |
 | decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 3.81 ns extracted, 2.08 ns schematic | ss_hot (4.16 and 2.14 ns at ss_cold) | cmp_delay, sim with and without `--schematic` | pending |
 | kickback, peak on any tap | 12 mV | 4.7 mV | tt | adc_dynamic, sim | other corners not run |
 | power, full-scale 48.4 MHz tone | 2 mW | 2.76 mW, analog blocks only | tt | adc_dynamic, sim | pending |
 | wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | tt, vin 1.1 V | adc_wakeup, sim | other corners and inputs not run |
 | pd_current, clock running | 10 µA | not run on this design | | adc_powerdown | |
-| transitions (project row) | 10 mV | 5.8 to 13.4 mV on the schematic, up to 22 mV extracted | tap 8, ss_hot (schematic), tap 8 at the crossings (extracted) | adc_transitions, sim and make crossings | pending |
+| transitions (project row) | 10 mV | tap 8 at −25 mV and tap 15 out of its window (−27 mV) at tt extracted, 5.8 to 13.4 mV on the schematic | tt | adc_transitions, sim with and without `--schematic`, make crossings | pending |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |

@@ -42,6 +42,8 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Mid taps pulled low by early releases.** With the tap gate of the study (pfet_01v8 3/0.15 µm and a pfet_01v8_lvt 0.55/0.35 µm), tap 8 moved by -15.4 mV at ss_hot and -13.2 mV at ff_hot, with taps 1 and 2 at -10 to -11 mV at ff_hot (adc_transitions). ss_cold stayed within 6.4 mV (tap 15). Slices at the low and middle taps that release early fire their state-driven compensation while tap 8 still integrates. The low-Vt tap gate is now 0.42/0.5 µm, and the clock-edge compensation device 2/0.5 µm, since it lifted vin ahead of the earliest releases at ff_hot. That brought ff_hot to 5.8 mV and tap 8 at ss_hot to -13.4 mV, but moved taps 14 and 15 at ss_cold from +3.6 and +6.4 mV to +9.7 and +10.4 mV, so the clock-edge device trades ss_cold's top taps against ff_hot's bottom taps. Tap 8 stays the worst at tt (-11.0 mV) and ss_hot, so the release still depends too gently on the tap voltage.
 - **Where the slice's energy goes.** At tt the slice draws 851 fJ per conversion with its clock pins (cmp_energy, tt, vin ±25 mV about the 1.1 V tap). The second-stage tail takes 183 fJ, the drain refill 177 fJ, the clamp gates on clkd 128 fJ, the fn/fp precharge 108 fJ, the compensation drivers and their dummies 123 fJ, the latch 77 fJ, the control pair 39 fJ, the delay chain's first stage 29 fJ, the decision NOR 26 fJ and the clock pins 71 fJ. A 10 mV shift of one gate at ss_cold and 1.45 V moves the transition by -0.25 mV for a precharge device, -1.25 mV for a drain reset and -3.0 mV for a series switch, which refers 0.2, 0.9 and 1.6 mV of the kit's pair mismatch to the input. Those steps are read on a 0.25 mV staircase with about 0.5 mV of history in the decision, so the precharge figure is an upper bound.
 
+- **Extracted transitions at tt.** With every slice extracted, adc_transitions at tt finds tap 8 at 1.076 V against its 1.100 V (−25 mV) and tap 15 at 1.418 V against 1.444 V, below its window, so the run gives no figure (`signoff sim signoff/gabrine.toml adc_transitions --corner tt`). The staircase then reads levels 7 to 14 one code high (adc_function, tt, 48 of 96). Cutting the tap boost's pull-down to the minimum 0.42/0.15 µm, the layout following, moved tap 15 to −15 mV and left tap 8 at −25 mV, so the slice at tap 1 is not the only early one that disturbs tap 8. Not kept.
+
 ## Slice layout
 
 - **Wiring doubles the decision delay.** The drawn slice decides in 3.81 ns at ss_hot and 4.16 ns at ss_cold (cmp_delay with fourteen clocked neighbours, 5 mV at the 0.75 V tap), against 2.08 and 2.14 ns on the schematic. Its transition also moves from −2.9 to +0.4 mV at ss_hot. Magic extracts 189 fF of wiring in all, 14 to 15 fF on fn and fp, 8 to 9 fF on the pair drains and 10 to 12 fF on outp and outn. On the earlier single-slice cmp_delay bench and the comparator's previous sizes, with every wiring capacitor of the extracted netlist scaled by 0, 0.25 and 0.5, the slice decides in 2.24, 2.61 and 2.97 ns at ss_hot (3.71 ns unscaled), and removing the wiring of one net group at a time shows no single culprit (fn and fp 0.6 ns, pair drains 0.45 ns, tg, outp and outn, clki and the compensation drivers 0.2 to 0.3 ns each). About half of the wiring sat in the generated devices themselves, whose contact stripes carried metal1 over their whole width. Leaving the stripes in local interconnect with one via at the end cut the total from 211 to 192 fF and the delay at ss_hot from 3.83 to 3.69 ns (before the comparator's last resizing). Tighter track pitch, finger splits and row reordering moved the delay by less than 0.1 ns. Not fixed: the comparator needs about 1.5 ns of margin on the schematic to meet the limit once drawn.
