@@ -28,37 +28,28 @@ vgate2 gate2 0 pulse(0 1 {tsample(2)} 10p 10p 50p 1)
 vgate3 gate3 0 pulse(0 1 {tsample(3)} 10p 10p 50p 1)
 vgate4 gate4 0 pulse(0 1 {tsample(4)} 10p 10p 50p 1)
 vgate5 gate5 0 pulse(0 1 {tsample(5)} 10p 10p 50p 1)
-vgate6 gate6 0 pulse(0 1 {tsample(6)} 10p 10p 50p 1)
-vgate7 gate7 0 pulse(0 1 {tsample(7)} 10p 10p 50p 1)
 shold0 held0 keep gate0 0 sample
 shold1 held1 keep gate1 0 sample
 shold2 held2 keep gate2 0 sample
 shold3 held3 keep gate3 0 sample
 shold4 held4 keep gate4 0 sample
 shold5 held5 keep gate5 0 sample
-shold6 held6 keep gate6 0 sample
-shold7 held7 keep gate7 0 sample
 chold0 held0 0 100f
 chold1 held1 0 100f
 chold2 held2 0 100f
 chold3 held3 0 100f
 chold4 held4 0 100f
 chold5 held5 0 100f
-chold6 held6 0 100f
-chold7 held7 0 100f
 rhold0 held0 0 1e12
 rhold1 held1 0 1e12
 rhold2 held2 0 1e12
 rhold3 held3 0 1e12
 rhold4 held4 0 1e12
 rhold5 held5 0 1e12
-rhold6 held6 0 1e12
-rhold7 held7 0 1e12
 
 * kept steps so far, as a voltage and as a count of 0.25 mV steps
 bkept kept 0 v={u(v(held0)-0.5)*weight(0) + u(v(held1)-0.5)*weight(1) + u(v(held2)-0.5)*weight(2)
-+ + u(v(held3)-0.5)*weight(3) + u(v(held4)-0.5)*weight(4) + u(v(held5)-0.5)*weight(5)
-+ + u(v(held6)-0.5)*weight(6) + u(v(held7)-0.5)*weight(7)}
++ + u(v(held3)-0.5)*weight(3) + u(v(held4)-0.5)*weight(4) + u(v(held5)-0.5)*weight(5)}
 
 * the settling cycles sit at the tap, then each trial adds its own step to the kept ones;
 * the level drives the source through a 50 ps pole, so vin sees a real edge

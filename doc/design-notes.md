@@ -63,7 +63,7 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 
 ## Benches
 
-- **Ramp that stopped short of code 15 (R14).** The ramp ran from 0.675 to 1.525 V, so where the top transition lay above 1.525 V code 15 never came and code 14 held the rest of the record. The histogram still gave a DNL figure (0.48 LSB at ss_cold, sample 3). The ramp now runs from 0.6 to 1.6 V (2 LSB past each end, 400 conversions at 20 per LSB), a record without code 0 or code 15 gives no DNL and fails, and the resolution of the figure (one conversion per code, 0.05 LSB) is printed beside it as dnl_resolution_lsb. The known-answer test that expected a DNL from a record without code 15 now expects none. The ramp was later cut to 12 conversions per LSB inside the range (below).
+- **Ramp that stopped short of code 15 (R14).** The ramp ran from 0.675 to 1.525 V, so where the top transition lay above 1.525 V code 15 never came and code 14 held the rest of the record. The histogram still gave a DNL figure (0.48 LSB at ss_cold, sample 3). The ramp now runs from 0.6 to 1.6 V (2 LSB past each end, 400 conversions at 20 per LSB), a record without code 0 or code 15 gives no DNL and fails, and the resolution of the figure (one conversion per code, 0.05 LSB) is printed beside it as dnl_resolution_lsb. The known-answer test that expected a DNL from a record without code 15 now expects none, for either end code. post's one handler for MeasureError, OSError and ValueError became two, so that a MeasureError still prints the figures measured before it (missing_codes), and every error still fails the post. The ramp was later cut to 12 conversions per LSB inside the range (below).
 - **Staircase blind to latency (R15).** The staircase check skipped two cycles after each source edge, so a code arriving one or two cycles later than the stated two cycles still read right on every checked conversion. Every conversion sampled after the source edge is now checked, and known-answer tests on synthetic records show that a latency of 1, 3 or 4 cycles, swapped code bits and a missing valid all give code errors.
 - **Power-down current read as unmeasured.** At ss_cold the converter draws 1.6 nA in power-down, printed as 0.0016 µA, which the sign-off command reads as a figure that lacks its unit prefix. adc_powerdown lists pd_current_ua under as_printed.
 - **Time reversal in the Icarus shim after the tree was lightened.** With clk_logic driven by a 10/3 µm leaf into its 83 fF, adc_dynamic stopped at ss_hot with 35 "time reversal" errors from the Icarus shim, each about 0.53 ns after a rising pin edge, where clk_logic crosses the bridge threshold (2 at ss_cold, none at tt and ff_hot). `.options interp` did not change this, and a 0.1 ns largest step made it worse (74). The clk_logic leaf is now 20/6 µm, as in the first cut, and adc_dynamic runs clean at ss_hot. Bridge and co-simulation delays of 1 ps instead of 10 ps also ran clean for the half of the record that was simulated.
