@@ -63,12 +63,12 @@ C {lab_pin.sym} 140 -340 0 0 {name=lM12G lab=fn}
 C {lab_pin.sym} 100 -370 0 1 {name=lM12S lab=vdd}
 C {lab_pin.sym} 100 -340 0 1 {name=lM12B lab=vdd}
 T {M12 lvt control pair, early regeneration} -30 -304 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} -260 -340 0 0 {name=M7 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -260 -340 0 0 {name=M7 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -340 0 1 {name=lM7G lab=clkd}
 C {lab_pin.sym} -240 -370 0 0 {name=lM7S lab=vdd}
 C {lab_pin.sym} -240 -340 0 0 {name=lM7B lab=vdd}
 T {M7 precharge, holds fn/fp until release, 1.4 um2 for offset} -220 -304 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -340 0 1 {name=M8 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -340 0 1 {name=M8 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -340 0 0 {name=lM8G lab=clkd}
 C {lab_pin.sym} 240 -370 0 1 {name=lM8S lab=vdd}
 C {lab_pin.sym} 240 -340 0 1 {name=lM8B lab=vdd}
@@ -81,12 +81,12 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -220 0 1 {name=M4 L=0.5 W=4 nf=1 mult=1 m
 C {lab_pin.sym} 140 -220 0 0 {name=lM4G lab=fn}
 C {lab_pin.sym} 100 -220 0 1 {name=lM4B lab=vss}
 T {M4 lvt switch, drain headroom at the top tap} -30 -184 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} -260 -160 0 0 {name=M9 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -260 -160 0 0 {name=M9 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -160 0 1 {name=lM9G lab=clkd}
 C {lab_pin.sym} -240 -190 0 0 {name=lM9S lab=vdd}
 C {lab_pin.sym} -240 -160 0 0 {name=lM9B lab=vdd}
 T {M9 drain reset, holds xn/xp until release, 1.4 um2 for offset} -220 -124 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -160 0 1 {name=M10 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -160 0 1 {name=M10 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -160 0 0 {name=lM10G lab=clkd}
 C {lab_pin.sym} 240 -190 0 1 {name=lM10S lab=vdd}
 C {lab_pin.sym} 240 -160 0 1 {name=lM10B lab=vdd}
@@ -120,18 +120,18 @@ C {lab_pin.sym} -580 -240 0 1 {name=lM43G lab=inp}
 C {lab_pin.sym} -540 -210 0 0 {name=lM43S lab=clkd}
 C {lab_pin.sym} -540 -240 0 0 {name=lM43B lab=vss}
 T {M43 returns charge at the release} -520 -204 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -140 0 0 {name=M44 L=0.5 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -140 0 0 {name=M44 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -540 -170 0 0 {name=lM44D lab=fnb}
 C {lab_pin.sym} -580 -140 0 1 {name=lM44G lab=inp}
 C {lab_pin.sym} -540 -110 0 0 {name=lM44S lab=fnb}
 C {lab_pin.sym} -540 -140 0 0 {name=lM44B lab=vss}
-T {M44 returns the winning drain's charge} -520 -104 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -40 0 0 {name=M45 L=0.5 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {M44 returns part of the winning drain's charge; 12 um pulled tap 8 30 mV low once drawn} -520 -104 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 -40 0 0 {name=M45 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -540 -70 0 0 {name=lM45D lab=pbuf}
 C {lab_pin.sym} -580 -40 0 1 {name=lM45G lab=inp}
 C {lab_pin.sym} -540 -10 0 0 {name=lM45S lab=pbuf}
 C {lab_pin.sym} -540 -40 0 0 {name=lM45B lab=vss}
-T {M45 returns charge after the decision} -520 -4 0 0 0.16 0.16 {}
+T {M45 returns charge after the decision; with M44 sized to keep taps 8 and 15 within 10 mV} -520 -4 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} -900 -340 0 0 {name=M14 L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 -310 0 0 {name=lM14D lab=clki}
 C {lab_pin.sym} -920 -340 0 1 {name=lM14G lab=clk}

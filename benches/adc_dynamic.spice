@@ -16,6 +16,9 @@ rin vin_src vin {rsource}
 
 * measures run on the simulator's own time points; post replays the printed encoder inputs
 * into the RTL, since d_cosim would double the run
+* klu left every code, the power and the tone unchanged at tt and moved kickback by 0.1 mV
+.options klu
+
 .save v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 + v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(vin) v(vin_src) v(vdd) v(vrefh) v(vrefl)
 + i(vdd) i(vrefh_src) i(vrefl_src)

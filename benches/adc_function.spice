@@ -1,6 +1,9 @@
 * gabrine adc_function: code-centre staircase after power-down release
 .include $ROOT/analog/gabrine_core.spice
-.include $ROOT/benches/adc_fixture.spice
+
+* no encoder here: any XSPICE device forces trtol to 1, which doubles this run,
+* so post replays the printed encoder inputs into the RTL in Icarus, as for the ramp
+.include $ROOT/benches/adc_supplies.spice
 
 .param tclock0=5n trelease=20n tstart=100n thold=60n tedge=1n
 
@@ -31,9 +34,14 @@ vin_src vin_src 0 pwl(
 + )
 rin vin_src vin {rsource}
 
-* codes are read on the 1 ns print grid, which keeps the log small; no .meas here
-.options interp
-.save v(code0) v(code1) v(code2) v(code3) v(valid)
+* every accepted time point is printed, which keeps each clock edge in order with the
+* thermometer edges for the replay
+* klu left every code unchanged at tt
+.options klu
+
+.save v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 .tran 1n {tstart+16*thold+30n}
-.print tran v(code0) v(code1) v(code2) v(code3) v(valid)
+.print tran v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 .end

@@ -16,6 +16,9 @@ rin vin_src vin {rsource}
 
 * post replays the encoder's inputs, printed on every accepted time point, into the RTL,
 * since d_cosim would double the run
+* klu left every code unchanged at tt, at each input
+.options klu
+
 .save v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 + v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 .tran 1n {trelease+250n}

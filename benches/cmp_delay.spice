@@ -26,6 +26,9 @@ vsettle settlenode 0 {settle}
 vsteps stepnode 0 {coarse}
 vcommon commonnode 0 {vcm}
 
+* klu gave the same rise and fall delays at tt
+.options klu
+
 .save v(q_dut) v(clk_dut) v(vinsource) v(periodnode) v(halfnode) v(settlenode) v(stepnode) v(commonnode)
 .tran 100p {tstop} 0 500p
 

@@ -1,4 +1,5 @@
 * supplies, clock leaves, taps and fourteen clocked neighbours shared by the slice benches
+* typed out by benches/slice_fixture.py; edit that script, not this file
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -287,14 +287,14 @@ def ladder_settling(folder, tolerance=0.01):
 
 BENCHES = {"adc_function": function, "adc_ramp": ramp, "adc_ramp_fine": ramp, "adc_wakeup": wakeup,
            "adc_dynamic": dynamic}
-REPLAYED = {"adc_ramp", "adc_ramp_fine", "adc_dynamic", "adc_wakeup"}
+REPLAYED = {"adc_function", "adc_ramp", "adc_ramp_fine", "adc_dynamic", "adc_wakeup"}
 
 
 def show_codes(folder):
     """Print each staircase level of an adc_function run with the codes read there."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     fclk = float(os.environ.get("SIGNOFF_FCLK", "100e6"))
-    run = Run("adc_function", folder, vdd, fclk)
+    run = ReplayRun("adc_function", folder, vdd, fclk)
     print("level  vin (V)  codes (valid ones)")
     for level, codes, valid in staircase(run):
         shown = " ".join(str(code) if flag else "-" for code, flag in zip(codes, valid))

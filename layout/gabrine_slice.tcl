@@ -4,15 +4,15 @@
 array set size {
     pair          {6 0.5}
     dummy         {6 0.5}
-    kick_clk      {1 0.5}
-    kick_clkd     {0.5 0.5}
-    kick_fn       {6 0.5}
-    kick_outp     {4 0.5}
+    kick_clk      {2 0.5}
+    kick_clkd     {1 0.5}
+    kick_fn       {2 0.5}
+    kick_outp     {2 0.5}
     switch        {4 0.5}
     tail          {0.5 0.5}
     tail_cut      {2 0.15}
-    precharge     {2 0.35}
-    drain_reset   {2 0.35}
+    precharge     {4 0.35}
+    drain_reset   {4 0.35}
     control       {2 0.5}
     delay_n1      {0.42 2}
     delay_p1      {0.84 0.3}
@@ -48,19 +48,16 @@ set rows {
     {n down
         {tap}
         {nlvt kick_clkd clkd vin clkd}
-        {nlvt kick_clk clk vin clk}
-        {nlvt kick_outp pbuf vin pbuf}
         {nlvt kick_fn fnb vin fnb}
         {nlvt dummy vss vss vss}
         {nlvt pair xn vin tail}
         {nlvt pair xp vref tail}
+        {axis}
         {nlvt pair xp vref tail}
         {nlvt pair xn vin tail}
         {nlvt dummy vss vss vss}
-        {nlvt kick_fn fnb vin fnb}
         {nlvt kick_outp pbuf vin pbuf}
         {nlvt kick_clk clk vin clk}
-        {nlvt kick_clkd clkd vin clkd}
         {tap}
     }
     {n up
@@ -83,15 +80,11 @@ set rows {
         {p delay_p1 clki clk vdd}
         {p boost_p tg vref clk}
         {p drain_reset xn clkd vdd}
-        {p drain_reset xn clkd vdd}
-        {p precharge fn clkd vdd}
         {p precharge fn clkd vdd}
         {plvt control fn fp vdd}
         {axis}
         {plvt control fp fn vdd}
         {p precharge fp clkd vdd}
-        {p precharge fp clkd vdd}
-        {p drain_reset xp clkd vdd}
         {p drain_reset xp clkd vdd}
         {plvt boost_plvt tg vref clk}
         {p delay_p2 clkd clki vdd}

@@ -26,6 +26,27 @@ def ramp_run(tmp_path, bench="adc_ramp", **options):
     return post.ReplayRun(bench, tmp_path, VDD, FCLK, root=ROOT)
 
 
+def replayed_staircase_run(tmp_path, **options):
+    params = deck_params("adc_function")
+    stop = params["tstart"] + 16 * params["thold"] + 30e-9
+    write_run(tmp_path, encoder_input_log(params, staircase_input(params), stop, **options))
+    return post.ReplayRun("adc_function", tmp_path, VDD, FCLK, root=ROOT)
+
+
+def test_staircase_replayed_through_the_rtl_has_no_errors(tmp_path):
+    figures = post.function(replayed_staircase_run(tmp_path))
+    assert figures["code_errors"] == 0
+    assert figures["checked_codes"] == 16 * per_level()
+
+
+def test_replayed_staircase_counts_a_cleared_thermometer_line(tmp_path):
+    # level 9 holds from conversion 9 + tstart/period on; clearing its top line makes it read 8
+    params = deck_params("adc_function")
+    conversion = round((params["tstart"] + 9 * params["thold"] + 20e-9 - params["tclock0"]) * FCLK)
+    figures = post.function(replayed_staircase_run(tmp_path, bubble=(conversion, 8)))
+    assert figures["code_errors"] == 1
+
+
 def per_level():
     return round(deck_params("adc_function")["thold"] * FCLK)
 

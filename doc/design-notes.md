@@ -44,6 +44,20 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 
 - **Extracted transitions at tt.** With every slice extracted, adc_transitions at tt finds tap 8 at 1.076 V against its 1.100 V (−25 mV) and tap 15 at 1.418 V against 1.444 V, below its window, so the run gives no figure (`signoff sim signoff/gabrine.toml adc_transitions --corner tt`). The staircase then reads levels 7 to 14 one code high (adc_function, tt, 48 of 96). Cutting the tap boost's pull-down to the minimum 0.42/0.15 µm, the layout following, moved tap 15 to −15 mV and left tap 8 at −25 mV, so the slice at tap 1 is not the only early one that disturbs tap 8. Not kept.
 
+- **State-fired compensation too strong once drawn.** With every slice extracted, the slice at the 1.1 V tap switched 30.5 mV below its tap at tt, and the one at 1.45 V 26.5 mV below (cmp_offset, no mismatch, fourteen extracted neighbours). A probe with vin held at 1.1 V showed vin 30 to 80 mV above its source while slice 8 integrated. The seven slices below it decide early and their 12/0.5 µm device on fnb and 8/0.5 µm device on pbuf push vin up meanwhile. Removing both left the top tap 20.5 mV high at tt and 31.5 mV at ff_hot, since the winners' pair drains then draw their triode charge unreturned. The variants run on the extracted slice, as transition minus tap at 0.75, 0.8, 1.1, 1.4 and 1.45 V (mV):
+
+  | fnb device | pbuf device | tt | ss_hot | ss_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | 12/0.5 | 8/0.5 | 0.5, -, -30.5, -, -26.5 | 0.5, -, -24.5, -, -10.5 | 2.5, -, 6.5, -, 13.5 | -0.5, -, -1.5, -, below -32 |
+  | none | 8/0.5 | 0.5, 0.5, -10.5, 0.5, 6.5 | 0.5, 0.5, -9.5, -0.5, 3.5 | 2.5, 2.5, -16.5, -0.5, -1.5 | 0.5, 0.5, 5.5, 26.5, 31.5 |
+  | 3/0.5 | none | 0.5, 0.5, -9.5, -2.5, 0.5 | 1.5, 1.5, -4.5, 2.5, 5.5 | 1.5, 1.5, 6.5, -3.5, 25.5 | 0.5, 1.5, 2.5, -4.5, -6.5 |
+  | 3/0.5 | 2/0.5 | 0.5, 0.5, -13.5, -8.5, -5.5 | 0.5, 0.5, -8.5, -2.5, 0.5 | 1.5, 2.5, 11.5, -1.5, -1.5 | 0.5, 0.5, 1.5, -4.5, -10.5 |
+  | 3/0.5 | 4/0.5 | 0.5, 0.5, -16.5, -12.5, -8.5 | 0.5, 0.5, -11.5, -5.5, -1.5 | 1.5, 3.5, 6.5, -8.5, 11.5 | 0.5, 0.5, 2.5, -4.5, -12.5 |
+  | 3/0.5 | 8/0.5 | 0.5, 0.5, -20.5, -16.5, -10.5 | 0.5, 0.5, -16.5, -8.5, -4.5 | 1.5, 3.5, 6.5, 10.5, -0.5 | -0.5, 0.5, 1.5, -4.5, -12.5 |
+  | 2/0.5 | 2/0.5 | 0.5, 0.5, -9.5, -2.5, 1.5 | 0.5, 0.5, -6.5, 0.5, 3.5 | 1.5, 1.5, 7.5, -1.5, -2.5 | 0.5, 0.5, 2.5, 1.5, -0.5 |
+
+  Each row was drawn (the layout script's sizes), extracted and run with `signoff sim signoff/gabrine.toml cmp_offset --corner tt,ss_hot,ss_cold,ff_hot --at vcm=0.75,0.8,1.1,1.4,1.45 --samples 0`, on the bench with a 1 mV finest step (the first row's 0.8 and 1.4 V points were not run). The fnb device returns its charge at the first-stage decision, close to when a winner's pair drain falls into triode, and the pbuf device about a gate delay after the second stage, so the two trade the fast corner's top taps against tt's middle. Both are now 2/0.5 µm in two fingers, and every one of these transitions lies within 9.5 mV of its tap.
+
 ## Slice layout
 
 - **Wiring doubles the decision delay.** The drawn slice decides in 3.81 ns at ss_hot and 4.16 ns at ss_cold (cmp_delay with fourteen clocked neighbours, 5 mV at the 0.75 V tap), against 2.08 and 2.14 ns on the schematic. Its transition also moves from −2.9 to +0.4 mV at ss_hot. Magic extracts 189 fF of wiring in all, 14 to 15 fF on fn and fp, 8 to 9 fF on the pair drains and 10 to 12 fF on outp and outn. On the earlier single-slice cmp_delay bench and the comparator's previous sizes, with every wiring capacitor of the extracted netlist scaled by 0, 0.25 and 0.5, the slice decides in 2.24, 2.61 and 2.97 ns at ss_hot (3.71 ns unscaled), and removing the wiring of one net group at a time shows no single culprit (fn and fp 0.6 ns, pair drains 0.45 ns, tg, outp and outn, clki and the compensation drivers 0.2 to 0.3 ns each). About half of the wiring sat in the generated devices themselves, whose contact stripes carried metal1 over their whole width. Leaving the stripes in local interconnect with one via at the end cut the total from 211 to 192 fF and the delay at ss_hot from 3.83 to 3.69 ns (before the comparator's last resizing). Tighter track pitch, finger splits and row reordering moved the delay by less than 0.1 ns. Not fixed: the comparator needs about 1.5 ns of margin on the schematic to meet the limit once drawn.
