@@ -1,4 +1,5 @@
 adc_transitions: transitions of taps 1, 2, 8, 14 and 15 against their own taps, fine staircase on the whole core
+* typed out by benches/adc_transitions.py; edit that script, not this file
 .include $ROOT/analog/gabrine_core.spice
 
 .param tclock0=5n trelease=20n tstart=100n period={1/fclk} step=2m

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand arithmetic, with each finding shown by a concrete failing case. A second reading of the plan later added case W1. The first cut was then reviewed by simulating one block at a time (R11 to R16), and the revised plan was read again by a fresh reviewer (R17 to R21) before the comparator was redesigned (R22 came from the comparator's own runs). The bench changes that fit the sign-off run into CI's time were read by one more fresh reviewer, with only the specification and the changed plan, after they were built (R23 to R29). Every finding below is fixed in the plan or in the circuit, and each names the run that covers it. The CI runs named here are rows of ``signoff run signoff/gabrine.toml``.
+The plan was reviewed before any circuit existed, by reading and hand arithmetic, with each finding shown by a concrete failing case. A second reading of the plan later added case W1. The first cut was then reviewed by simulating one block at a time (R11 to R16), and the revised plan was read again by a fresh reviewer (R17 to R21) before the comparator was redesigned (R22 came from the comparator's own runs). The bench changes that fit the sign-off run into CI's time were read by one more fresh reviewer, with only the specification and the changed plan, after they were built (R23 to R29). The change that sized the state-fired compensation on the extracted slice and cut the benches' run time was read by another fresh reviewer in the same way, after the comparator variants had been run and before the change was committed (R30 to R33). Each finding says whether it was taken, and names the run that covers it. The CI runs named here are rows of ``signoff run signoff/gabrine.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,23 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
      - The replay was compared with d_cosim on 67 conversions at two corners only, and a thermometer crossing within one time step of the clk_logic fall is ordered by the replay where d_cosim would take both together.
      - Not taken. A full-ramp comparison at ss_cold is left for a make target.
      - Known-answer tests on a decision just before and just after the fall (pytest).
+   * - R30
+     - serious
+     - cmp_offset with five trials over a 64 mV window. Its highest tested level is 30 mV above the tap, so a slice at ff_hot and 1.45 V whose nominal transition lies 17.5 mV high (the M45-only variant) leaves 2.5 sigma to the edge at 5 mV, and one of 30 samples falls outside about one time in six. The run then gives no figure.
+     - Taken in another form. The compensation is 2/0.5 µm on both fnb and pbuf, which keeps every nominal transition within 8 mV of its tap, and the window is 128 mV (five trials to 4 mV after one cycle at the tap). A sample outside it still voids its run.
+     - Row offset_sigma (CI), and the nominal grid in the design notes.
+   * - R31
+     - serious
+     - model_agreement at tt. The transistors put tap 8 about 9 to 12 mV below its tap with no mismatch, so a model that sets each transition at its tap plus a drawn offset misses them by more than 0.2 LSB.
+     - Open, for the model. The model must carry each slice's systematic shift from the charge on vin, which its plan already asks for (charge per slice through the source and the vin bus).
+     - Row model_agreement (pending until the model is built).
+   * - R32
+     - serious
+     - CI's time. With the quoted run times (cmp_offset 65 to 120 s, sixteen ramps of 22 minutes, adc_function 33 to 38 minutes a corner) the sign-off run needs 860 to 1470 CPU-minutes, 107 to 184 minutes on 8 cores.
+     - Taken. adc_function replays its encoder inputs, the slice and converter decks use klu where it left the codes unchanged, the search has five trials, and each extracted slice has eight transistors fewer.
+     - The CI log's time (make check took N s).
+   * - R33
+     - minor
+     - Logic in the circuit at every corner. After the change only adc_powerdown keeps the encoder in d_cosim, and a thermometer line between levels at the clk_logic fall would be read as a plain code by the replay.
+     - Not taken. The replay takes each line at vdd/2, as the d_cosim bridge does (its low and high thresholds are both vdd/2), so a line between levels resolves the same way in both. adc_powerdown runs the encoder in d_cosim at every corner.
+     - Rows pd_current at every corner (CI), and the replay's known-answer tests (pytest).

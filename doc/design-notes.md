@@ -97,5 +97,8 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **The ramp and the other converter benches in CI's time.** On the revised comparator a 300 ns piece of the converter took 120 s of analysis with the encoder in d_cosim and 58 s without it, and ss_cold ran about a third slower than tt, so the sixteen ramps alone would have filled two hours of the machine. adc_ramp, adc_dynamic and adc_wakeup now print the encoder's inputs and replay them through the RTL in Icarus, with each line taken where it crosses vdd/2, as the d_cosim bridge takes it. adc_function and adc_powerdown keep the encoder in d_cosim, so the logic still acts inside one whole-converter run. The ramp runs 12 conversions per LSB (±0.08 LSB) between 1 LSB below tap 1 and 1 LSB above tap 15, and 4 per LSB over the 2 LSB past each end, and post refuses a record whose end transitions fall on the fast part. `make fine-ramp` runs 100 per LSB outside CI.
 - **Replay that refused late decisions.** The first replay failed a run whenever a thermometer line was between levels, or moved in the same print step, at a fall of clk_logic. At the slow corners the extracted slices decide within about half a nanosecond of that fall near their thresholds, so such a run would have given no figure. The replay now takes each line where it crosses vdd/2, interpolated between printed points, in the order in which the lines cross, and the known-answer tests check a decision just before and just after the fall.
 - **Staircase edges on a level's bound.** With six cycles a level, an edge that landed on a level's last bound was counted or not depending on rounding, so one level checked five conversions. Edges within rounding of a bound now count as inside.
-- **The sign-off run does not fit CI's two hours (open).** In a clean-clone `bash .ci/run` on 8 cores, with eight runs at a time, adc_function took 1950 to 2270 s a corner with the encoder in d_cosim and adc_ramp 1310 to 1360 s a sample at tt. One cmp_offset run with fifteen extracted slices takes about 80 s alone at ss_cold and 120 s with the machine full. The offset row's 360 runs then need about 480 to 720 CPU-minutes and the ramp's sixteen about 400, against 960 CPU-minutes in two hours on 8 cores for everything. The run was stopped before its end. Cheaper slices (fewer devices, a smaller extraction) or a cheaper offset bench are needed before the extracted design can be signed off in CI. `.options klu` cut one cmp_offset run's analysis from about 62 to 40 s, but its codes were not compared, so it is not used.
+- **The sign-off run does not fit CI's two hours.** In a clean-clone `bash .ci/run` on 8 cores, with eight runs at a time, adc_function took 1950 to 2270 s a corner with the encoder in d_cosim and adc_ramp 1310 to 1360 s a sample at tt. One cmp_offset run with fifteen extracted slices takes about 80 s alone at ss_cold and 120 s with the machine full. The offset row's 360 runs then need about 480 to 720 CPU-minutes and the ramp's sixteen about 400, against 960 CPU-minutes in two hours on 8 cores for everything. The run was stopped before its end. Cheaper slices (fewer devices, a smaller extraction) or a cheaper offset bench are needed before the extracted design can be signed off in CI. `.options klu` cut one cmp_offset run's analysis from about 62 to 40 s, but its codes were not compared, so it is not used.
 - **Decisions near threshold lean on the cycles before them.** At ss_cold and 1.45 V a fine staircase that started one 0.25 mV step below the last low coarse level found the slice already high in one run, and starting it four steps lower moved the nominal transition from +11.4 to +11.9 mV. The fine staircase was then started 1 mV below the last low coarse level, before the search became a successive approximation, whose trials are as exposed to this history (R25 in the design review). The tail node is no longer reset to vdd, which is the likely path for this memory. The memory check of the first cut has not been run again.
+- **Offset figures that depend on the search's history (open).** At ss_cold and 1.45 V, with the compensation at 2/0.5 µm and no mismatch, a search that started at the first clock edge read the slice 21 mV above its tap, where the search after one cycle at the tap read 2.5 mV below it. Ten mismatch samples read -3 to +29 mV with the first search and -8.5 to +24.5 mV with the second, different per sample by up to 25 mV, a sigma near 10 mV either way (`signoff sim signoff/gabrine.toml cmp_offset --corner ss_cold --at vcm=1.45 --samples 10`, before the fingers were merged). A 2 pF capacitor on the vin bus did not narrow the spread (13, 13, 31, -5, 19 and 5 mV for six samples), so it is not the vin waveform alone. The slice at the top tap keeps a memory of tens of millivolts at ss_cold, most likely through its tail node, which is not reset. cmp_offset keeps its cycle at the tap before the search, and the row offset_sigma stays open.
+- **Fewer devices a slice.** The extracted slice carried 72 transistors, because every finger of the precharge, drain reset and compensation devices was one device. The precharge and drain resets are now single 4/0.35 µm fingers and each compensation device one finger (clk and clkd beside one end of the pair, fnb and pbuf beside the other, past the dummies), which leaves 64 and cuts the slice to 1115.7 µm². With the same neighbours the nominal transitions stayed within 8 mV of their taps at the four corners and 0.75 to 1.45 V (cmp_offset on a 4 mV search, no mismatch).
+- **Solver and encoder settings that leave the codes alone.** `.options klu` left every code of adc_function, adc_wakeup (three inputs) and adc_dynamic unchanged at tt, gave the same delays in cmp_delay to the picosecond, and the same transitions in cmp_offset at all four corners and five taps (no mismatch), at 0.56 to 0.78 of the time. It moved adc_powerdown's current at tt from 29.8 to 36.1 nA and the kickback of adc_dynamic by 0.1 mV, so adc_powerdown runs without it. adc_function now replays its encoder inputs through the RTL in Icarus like the ramp, and ran at tt in 551 s of analysis with klu against 1950 to 2270 s with d_cosim in the last CI run. adc_powerdown keeps the encoder in d_cosim at every corner.
