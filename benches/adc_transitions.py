@@ -41,8 +41,7 @@ vhalf halfnode 0 {vdd/2}
 rperiod periodnode 0 1meg
 rhalf halfnode 0 1meg
 
-* klu left every code of this bench unchanged at tt
-.options klu
+* no klu here: at tt it moved the transition at tap 15 by one 2 mV step
 
 .save v(vin_src) v(periodnode) v(halfnode) v(therm0) v(xcore.tap1) v(therm1) v(xcore.tap2) v(therm7) v(xcore.tap8) v(therm13) v(xcore.tap14) v(therm14) v(xcore.tap15)
 .tran 100p 1445n 0 500p

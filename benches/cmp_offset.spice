@@ -58,7 +58,7 @@ estair vinsource 0 edge 0 1
 * the guard rises only in the last half cycle and only when some trials read high and some low
 bguard guard 0 v={time > tstop - period/2 && v(kept) > 0.6*finest && v(kept) < (pwr(2, bits) - 1.6)*finest ? 1 : 0}
 
-* klu left every code of this bench unchanged at tt
+* klu gave the same trials as the default solver at the four corners and five taps, no mismatch
 .options klu
 
 .save v(q_dut) v(kept) v(vinsource) v(guard)

@@ -19,21 +19,22 @@ The design is described in doc/datasheet.md. The plan's review findings and thei
 
 ## Results
 
-The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and KLayout and LVS-matched, and every converter figure is simulated with the extracted slice in all fifteen places. The design does not yet meet its specification: the extracted slice decides too slowly, the transitions at the middle and top taps move by more than 25 mV at tt and ff_hot so the staircase reads one code high there, and the converter draws 2.76 mW at tt. The whole sign-off run of this design also needs more than CI's two hours on 8 cores. Each open row stands with its reason and attempts in signoff/pending, which CI prints, and doc/datasheet.md gives the runs behind each figure ("CI run" is a clean-clone `bash .ci/run` of commit d5955a8 stopped before its end, "sim" is `signoff sim`).
+The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and KLayout and LVS-matched, and every converter figure is simulated with the extracted slice in all fifteen places. The converter reads every code of the staircase at the four corners, its DNL stays at 0.35 LSB or under with no missing code, and every transition of adc_transitions lies within 7.8 mV of its tap. It does not yet meet its whole specification: the extracted slice decides in 4.0 ns, the slice at the top tap has an offset sigma of 8.5 mV at ss_cold, and the converter draws 2.52 mW at tt. Each open row stands with its reason and attempts in signoff/pending, which CI prints. "CI run" below is the clean-clone `bash .ci/run` of commit af88b40, which ended SIGNOFF OPEN for both configurations and took 4749 s on 8 cores. The only bench changed after it is adc_transitions, which no longer uses klu and was run again at the four corners. doc/datasheet.md gives more runs behind each figure.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| function_tt: wrong codes, 16-level staircase | 0 | 48 of 96 | tt | adc_function, CI run | pending |
-| function | 0 | 48 at tt, 6 at ff_hot, 0 at ss_hot and ss_cold | every corner | adc_function, CI run | pending |
-| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.47 LSB (histogram 0.38, ±0.09 LSB) | tt, sample 4 (16 runs from 0.28, 0.45 at ss_cold) | adc_ramp, 4 mismatch samples, CI run | met |
+| function_tt: wrong codes, 16-level staircase | 0 | 0 of 96 | tt | adc_function, CI run | met |
+| function | 0 | 0 of 96 | every corner | adc_function, CI run | met |
+| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.35 LSB (histogram 0.27, ±0.08 LSB) | ss_cold, sample 4 (16 runs from 0.19) | adc_ramp, 4 mismatch samples, CI run | met |
 | missing_codes | 0 | 0 | every corner, 4 mismatch samples | adc_ramp, CI run | met |
-| offset_sigma, 0.75 to 1.45 V | 5 mV | 3.45 mV on the schematic | ss_cold, 1.45 V, 20 samples | cmp_offset before its search was changed, sim | extracted 30-sample runs not finished |
-| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 3.81 ns extracted, 2.08 ns schematic | ss_hot (4.16 and 2.14 ns at ss_cold) | cmp_delay, sim with and without `--schematic` | pending |
-| kickback, peak on any tap | 12 mV | 4.7 mV | tt | adc_dynamic, sim | other corners not run |
-| power, full-scale 48.4 MHz tone | 2 mW | 2.76 mW, analog blocks only | tt | adc_dynamic, sim | pending |
-| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | tt, vin 1.1 V | adc_wakeup, sim | other corners and inputs not run |
-| pd_current, clock running | 10 µA | not run on this design | | adc_powerdown | |
-| transitions (project row) | 10 mV | tap 8 at −25 mV and tap 15 out of its window (−27 mV) at tt extracted, 5.8 to 13.4 mV on the schematic | tt | adc_transitions, sim with and without `--schematic`, make crossings | pending |
+| offset_sigma, 0.75 to 1.45 V | 5 mV | 8.47 mV extracted (2.4 to 3.5 mV at the other eleven points) | ss_cold, 1.45 V, 30 samples | cmp_offset, CI run | pending |
+| offset_sigma_stretch (stretch) | 3 mV | 8.47 mV, and 3.28, 3.54 and 2.92 mV at 1.45 V at tt, ss_hot and ff_hot | as above | cmp_offset, CI run | missed, gates nothing |
+| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.02 ns extracted (3.70 ns at ss_hot) | ss_cold | cmp_delay, CI run | pending |
+| kickback, peak on any tap | 12 mV | 4.91 mV | ss_cold (4.06 to 4.91 mV) | adc_dynamic, CI run | met |
+| power, full-scale 48.4 MHz tone | 2 mW | 2.52 mW, analog blocks only | tt | adc_dynamic, CI run | pending |
+| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup, CI run | met |
+| pd_current, clock running | 10 µA | 9.86 µA, analog blocks only | ff_hot | adc_powerdown, CI run | met |
+| transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
@@ -61,9 +62,9 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | Folder | Contents |
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
-| rtl/ | The encoder, its d_cosim wrapper and the testbench that replays the printed encoder inputs of adc_ramp, adc_dynamic and adc_wakeup |
+| rtl/ | The encoder, its d_cosim wrapper and the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup |
 | layout/ | The Magic script that draws gabrine_slice |
-| benches/ | ngspice decks, one per bench, and the configurations of the runs outside CI (checks.toml, fine_ramp.toml) |
+| benches/ | ngspice decks, one per bench, the scripts that type out the regular ones (slice_fixture, adc_transitions), and the configurations of the runs outside CI (checks.toml, fine_ramp.toml) |
 | gabrine/ | Python stimulus, measurements and the benches' post-processing |
 | tests/ | pytest known-answer tests, with cases/ and faults/ |
 | signoff/ | The sign-off configurations (the converter, and the drawn slice of kind analog), the copy of the locked limits and the pending list |

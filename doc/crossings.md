@@ -26,17 +26,17 @@ which runs `signoff sim benches/checks.toml chk_ladder chk_clock cmp_delay adc_t
 | clk rising to clkb falling (clkb_skew_ps) | chk_clock | 6.1 ps | 19.5 ps | 4.8 ps | 22.1 ps |
 | clk rise, 10 to 90% (trise) | chk_clock | 83 ps | 99 ps | 116 ps | 74 ps |
 | Clock block current in power-down (leakage_na) | chk_clock | 5.7 nA | 13.1 nA | 4.2 nA | 5.7 nA |
-| Decision delay, 5 mV at the 0.75 V tap (delay_ns) | cmp_delay | 3.04 ns | 2.65 ns | 3.81 ns | 2.10 ns |
+| Decision delay, 5 mV at the 0.75 V tap (delay_ns) | cmp_delay | 2.91 ns | 2.62 ns | 3.70 ns | 2.05 ns |
 | Transition error at tap 1 | adc_transitions | −0.5 mV | +0.3 mV | +0.3 mV | −0.5 mV |
-| Transition error at tap 2 | adc_transitions | +0.3 mV | −0.7 mV | −0.6 mV | +0.2 mV |
-| Transition error at tap 8 | adc_transitions | −18.6 mV | −15.5 mV | −22.0 mV | −4.4 mV |
-| Transition error at tap 14 | adc_transitions | −12.3 mV | −19.3 mV | −13.4 mV | −20.3 mV |
-| Transition error at tap 15 | adc_transitions | −9.5 mV | below its window (level 1.422 V against 1.443 V) | −8.3 mV | below its window (level 1.426 V against 1.445 V) |
+| Transition error at tap 2 | adc_transitions | +0.3 mV | +1.3 mV | −0.6 mV | +0.2 mV |
+| Transition error at tap 8 | adc_transitions | −0.6 mV | −3.5 mV | −4.0 mV | −0.4 mV |
+| Transition error at tap 14 | adc_transitions | +9.7 mV | +2.7 mV | +4.6 mV | +13.8 mV |
+| Transition error at tap 15 | adc_transitions | +12.5 mV | +5.7 mV | +5.7 mV | +18.5 mV |
 
-At ff_hot_1v62 and ff_cold_rc_high the tap 15 transition lies at the first level of its window, so adc_transitions gives no figure there. The transition errors at taps 1, 2, 8 and 14 of those two crossings are read from the levels and tap voltages that the same runs print, less half a 2 mV step, as the bench takes them.
+The ladder and clock rows come from the first run of `make crossings`, and those blocks have not changed since. The decision delay and transition rows were run again with the compensation at 2/0.5 µm and single-finger resets (commit af88b40) by `signoff sim benches/checks.toml cmp_delay adc_transitions --corner ss_cold_1v98,ff_hot_1v62,ss_hot_rc_low,ff_cold_rc_high`. That adc_transitions still ran with klu, which at tt moved the transition at tap 15 by one 2 mV step, so each of its figures may be off by 2 mV. With the earlier 12 and 8 µm compensation, tap 8 sat 4.4 to 22.0 mV low and tap 15 left its window at the two fast crossings.
 
 ## What the crossings show
 
 - The ladder and the clock block work at every crossing. The ladder settles in at most 25.1 ns and the clock block leaks at most 13 nA in power-down. clk to clkb skew reaches 22 ps at ff_cold_rc_high against 14 ps at ff_hot.
-- The slice's decision delay misses 2.5 ns at ss_cold_1v98 and ss_hot_rc_low as it does at the slow corners, and at ff_hot_1v62 (2.65 ns), where the specification sets no limit. This is the open decision_delay row.
-- The transitions of the whole core miss the 10 mV of the transitions row at every crossing, by up to 22 mV at tap 8, and tap 15 leaves its window at the two fast crossings. This is the open transitions row, and the crossing is listed in signoff/pending.
+- The slice's decision delay misses 2.5 ns at ss_cold_1v98 and ss_hot_rc_low as it does at the slow corners, and at ff_hot_1v62 (2.62 ns), where the specification sets no limit. This is the open decision_delay row.
+- The transitions of the whole core stay within 10 mV at ff_hot_1v62 and ss_hot_rc_low, but at 1.98 V and −40 C the top slices switch high, tap 15 by 12.5 mV (ss) and 18.5 mV (ff). The specification's corners hold them within 7.8 mV, so this crossing is listed in signoff/pending.

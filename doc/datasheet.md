@@ -18,7 +18,7 @@ Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. I
 
 Code k means vrefl + k·LSB ≤ vin < vrefl + (k+1)·LSB, with LSB = (vrefh − vrefl)/16 = 50 mV. Tap k of the ladder sits on the transition from code k−1 to code k.
 
-Each comparator samples vin on the rising edge of its clock leaf, which follows the pin clock by 0.28 to 0.47 ns over the corners. Its input pair (nfet_01v8_lvt, 12/0.5 µm in two fingers) integrates onto fn and fp once the precharge is released by a delay chain in the slice. The release comes earlier at the low taps, where the pair is slowest, through a boost gated by the slice's own tap. Charge-compensation devices on vin return most of the charge that the pair draws, two of them clocked and two fired by the slice's own decision, and a tail cut driven by the decision stops the first stage until reset. The decision is held by the SR latch through the reset phase. The encoder registers the thermometer code on the falling edge, copies it on the next rising edge, removes single bubbles with a three-input majority filter and counts the ones. The code appears two clock cycles after the sampling edge.
+Each comparator samples vin on the rising edge of its clock leaf, which follows the pin clock by 0.28 to 0.47 ns over the corners. Its input pair (nfet_01v8_lvt, 12/0.5 µm in two fingers) integrates onto fn and fp once the precharge is released by a delay chain in the slice. The release comes earlier at the low taps, where the pair is slowest, through a boost gated by the slice's own tap. Charge-compensation devices on vin return most of the charge that the pair draws. Two are clocked (2/0.5 µm on the clock leaf, 1/0.5 µm on the delayed clock), and two of 2/0.5 µm are fired by the slice's own decision, one from the inverse of fn and one from a buffered outp. A tail cut driven by the decision stops the first stage until reset. The decision is held by the SR latch through the reset phase. The encoder registers the thermometer code on the falling edge, copies it on the next rising edge, removes single bubbles with a three-input majority filter and counts the ones. The code appears two clock cycles after the sampling edge.
 
 | Timing | Value |
 |---|---|
@@ -61,49 +61,64 @@ When pd falls the ladder switch closes and the synchroniser clears on the second
 
 ## Performance
 
-The figures below are for the revised comparator with the drawn slice extracted in every place, the ladder and clock block as schematics and the encoder as RTL. The whole `signoff run signoff/gabrine.toml` of this design needs more than CI's two hours on 8 cores (see the design notes), so no complete run exists. Each figure names the run that made it: "CI run" is the clean-clone `bash .ci/run` of commit d5955a8, whose staircase and ramp benches are the present ones, stopped before its end (that commit printed the histogram figure as dnl_lsb, and the bound is that figure plus its printed resolution), and "sim" is `signoff sim signoff/gabrine.toml BENCH --corner CORNER`. A row that names fewer corners or samples than its limit asks for was not run at the others.
+The figures below are for the revised comparator with the drawn slice extracted in every place, the ladder and clock block as schematics and the encoder as RTL. "CI run" is the clean-clone `bash .ci/run` of commit af88b40 (`signoff run signoff/gabrine.toml`, every row at every corner and sample it asks for, 4749 s on 8 cores), and "sim" is `signoff sim signoff/gabrine.toml BENCH --corner CORNER`. adc_transitions is the only bench changed since that run (it no longer uses klu), and its figures come from a sim at the four corners.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| function_tt: wrong codes, 16-level staircase | 0 | 48 of 96 | tt | adc_function, CI run | pending |
-| function | 0 | 48 at tt, 6 at ff_hot, 0 at ss_hot and ss_cold | every corner | adc_function, CI run | pending |
-| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.47 LSB (histogram 0.38, ±0.09 LSB) | tt, sample 4 (16 runs from 0.28, 0.45 at ss_cold) | adc_ramp, 4 mismatch samples, CI run | met |
+| function_tt: wrong codes, 16-level staircase | 0 | 0 of 96 | tt | adc_function, CI run | met |
+| function | 0 | 0 of 96 | every corner | adc_function, CI run | met |
+| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.35 LSB (histogram 0.27, ±0.08 LSB) | ss_cold, sample 4 (16 runs from 0.19) | adc_ramp, 4 mismatch samples, CI run | met |
 | missing_codes | 0 | 0 | every corner, 4 mismatch samples | adc_ramp, CI run | met |
-| offset_sigma, 0.75 to 1.45 V | 5 mV | 3.45 mV on the schematic | ss_cold, 1.45 V, 20 samples | cmp_offset before its search was changed, sim | extracted 30-sample runs not finished |
-| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 3.81 ns extracted, 2.08 ns schematic | ss_hot (4.16 and 2.14 ns at ss_cold) | cmp_delay, sim with and without `--schematic` | pending |
-| kickback, peak on any tap | 12 mV | 4.7 mV | tt | adc_dynamic, sim | other corners not run |
-| power, full-scale 48.4 MHz tone | 2 mW | 2.76 mW, analog blocks only | tt | adc_dynamic, sim | pending |
-| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | tt, vin 1.1 V | adc_wakeup, sim | other corners and inputs not run |
-| pd_current, clock running | 10 µA | not run on this design | | adc_powerdown | |
-| transitions (project row) | 10 mV | tap 8 at −25 mV and tap 15 out of its window (−27 mV) at tt extracted, 5.8 to 13.4 mV on the schematic | tt | adc_transitions, sim with and without `--schematic`, make crossings | pending |
+| offset_sigma, 0.75 to 1.45 V | 5 mV | 8.47 mV extracted (2.4 to 3.5 mV at the other eleven points) | ss_cold, 1.45 V, 30 samples | cmp_offset, CI run | pending |
+| offset_sigma_stretch (stretch) | 3 mV | 8.47 mV, and 3.28, 3.54 and 2.92 mV at 1.45 V at tt, ss_hot and ff_hot | as above | cmp_offset, CI run | missed, gates nothing |
+| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.02 ns extracted (3.70 ns at ss_hot) | ss_cold | cmp_delay, CI run | pending |
+| kickback, peak on any tap | 12 mV | 4.91 mV | ss_cold (4.06 to 4.91 mV) | adc_dynamic, CI run | met |
+| power, full-scale 48.4 MHz tone | 2 mW | 2.52 mW, analog blocks only | tt | adc_dynamic, CI run | pending |
+| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup, CI run | met |
+| pd_current, clock running | 10 µA | 9.86 µA, analog blocks only | ff_hot | adc_powerdown, CI run | met |
+| transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
 
-On the extracted converter the transition at tap 8 lies more than 25 mV below its tap at tt, so every staircase level from 1.075 V up reads one code high, while the ramp's DNL stays within its limit because the shift spreads over several codes (INL 0.53 to 0.58 LSB at tt, adc_ramp, CI run). The slices at the low taps release early and fire their own compensation while slice 8 still integrates.
+Offset is the sigma over 30 fixed-seed mismatch samples of one slice among fourteen clocked neighbour slices at their own taps, each tap through its ladder Thevenin resistance and capacitor, found by a successive approximation to 4 mV after one cycle at the tap. Its sigma and mean (mV) over the twelve points of the row, from the CI run:
 
-The converter also reads 22.1 dB SNDR from 64 coherent conversions of a full-scale 48.4 MHz tone at tt, and leaves 51 mV·ns of error on vin 1 to 2 ns after each clock edge (adc_dynamic, tt, sim, figures sndr_db and vin_error_mv_ns, judged by no row).
+| Corner | 0.75 V | 1.1 V | 1.45 V |
+|---|---|---|---|
+| tt | 2.38 (+0.8) | 2.56 (−7.1) | 3.28 (+7.9) |
+| ss_hot | 2.61 (+0.8) | 2.49 (−3.6) | 3.54 (+6.4) |
+| ss_cold | 2.96 (+3.1) | 2.73 (+0.1) | 8.47 (+6.7) |
+| ff_hot | 2.64 (+0.7) | 2.70 (+3.6) | 2.92 (+8.0) |
 
-Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone, 2.49 mW from vdd and 0.27 mW in the ladder at tt. The encoder runs as RTL, so its share is not included. One slice draws 851 fJ a conversion with its clock pins on the schematic (cmp_energy, tt, make checks), and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks). Offset is the sigma over fixed-seed mismatch samples of one slice among fourteen clocked neighbour slices at their own taps, each tap through its ladder Thevenin resistance and capacitor.
+At ss_cold the slice at the top tap keeps a memory of its earlier decisions, so its figure depends on the order of the search's trials (design notes, Benches). On the schematic the same point read 3.45 mV over 20 samples before the compensation was resized (sim, `--schematic`).
+
+The transitions of the whole core at taps 1, 2, 8, 14 and 15 lie within 1.6, 4.4, 7.0, 4.8 and 7.8 mV of their taps over the four corners (`signoff sim signoff/gabrine.toml adc_transitions --corner tt,ss_hot,ss_cold,ff_hot`, without klu, no mismatch). The mean offsets above follow the same pattern, with tap 8 low at tt and the top tap high. The ramp's INL is at most 0.36 LSB (tt, sample 1).
+
+The converter reads 24.4 dB SNDR from 64 coherent conversions of a full-scale 48.4 MHz tone at tt (20.2 dB at ss_cold, 22.8 dB at ss_hot, 24.4 dB at ff_hot), and leaves 3.7 mV·ns of error on vin 1 to 2 ns after each clock edge at tt (adc_dynamic, CI run, figures sndr_db and vin_error_mv_ns, judged by no row).
+
+Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone, 2.25 mW from vdd and 0.27 mW in the ladder at tt (2.01 mW at ss_cold, 2.11 mW at ss_hot and 3.33 mW at ff_hot). The encoder runs as RTL, so its share is not included. One slice drew 851 fJ a conversion with its clock pins on the schematic before the compensation was resized (cmp_energy, tt, make checks), and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks).
+
+The power-down current reaches 9.86 µA at ff_hot, close to its 10 µA limit, and 15 to 93 nA at the other corners (adc_powerdown, CI run, pin clock running). The first cut drew 3.9 µA there. How the present figure splits between the slices, the ladder and the clock block was not measured (the clock block leaks 18.9 nA at ff_hot, chk_clock).
 
 ## Area
 
 The macro has not been drawn. The floorplan estimate is about 0.05 mm²: the slices in one column at a 20 µm pitch, the ladder beside them and about 34,000 µm² of MIM capacitance on the taps (67.5 pF in all).
 
-One slice (gabrine_comparator with its gabrine_srlatch) is drawn in Magic by layout/gabrine_slice.tcl. Its devices come from the PDK's device generators in five rows: the input pair, the first stage's NMOS devices, its PMOS devices, then the second stage's PMOS and NMOS devices with the latch and the inverters beside them. The input pair is a common-centroid ABBA array of 6/0.5 µm fingers with a gate-tied dummy at each end, and the charge-compensation devices on vin sit outside the dummies, in the same order on both sides. The contact stripes of the devices are left in local interconnect, and wiring runs from a via at each stripe's end in metal1 to metal2 tracks in the channels between rows, and in metal3 spines between channels, and the nets of each differential pair (fn and fp, the pair drains, outp and outn, the latch nodes) are routed as mirror images about the pair's centre line.
+One slice (gabrine_comparator with its gabrine_srlatch) is drawn in Magic by layout/gabrine_slice.tcl. Its devices come from the PDK's device generators in five rows: the input pair, the first stage's NMOS devices, its PMOS devices, then the second stage's PMOS and NMOS devices with the latch and the inverters beside them. The input pair is a common-centroid ABBA array of 6/0.5 µm fingers with a gate-tied dummy at each end. The charge-compensation devices on vin sit outside the dummies, each a single finger, those on clkd and fnb at one end and those on pbuf and clk at the other. The contact stripes of the devices are left in local interconnect, and wiring runs from a via at each stripe's end in metal1 to metal2 tracks in the channels between rows, and in metal3 spines between channels, and the nets of each differential pair (fn and fp, the pair drains, outp and outn, the latch nodes) are routed as mirror images about the pair's centre line.
 
 | Drawn slice | Value |
 |---|---|
-| Width × height | 25.16 × 45.28 µm |
-| Area (bounding box) | 1139.5 µm² |
-| Extracted wiring capacitance, all nets (C only) | 189 fF |
+| Width × height | 24.37 × 45.78 µm |
+| Area (bounding box) | 1115.7 µm² |
+| Transistors in the extracted netlist | 64 |
+| Extracted wiring capacitance, all nets (C only) | 176 fF |
 | DRC (Magic full rules and the PDK's KLayout deck) | 0 errors |
 | LVS (Magic extraction, Netgen) | match, the two end dummies dropped as shorted |
-| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.81 ns at ss_hot, 4.16 ns at ss_cold |
-| Decision delay, same bench, schematic | 2.08 ns at ss_hot, 2.14 ns at ss_cold |
+| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.70 ns at ss_hot, 4.02 ns at ss_cold |
+| Decision delay, same bench, schematic | 2.08 ns at ss_hot, 2.14 ns at ss_cold, before the compensation was resized |
 
-The figures come from `signoff run signoff/gabrine_slice.toml` (drc, lvs, pex and the decision_delay row) and from `signoff sim signoff/gabrine.toml cmp_delay --corner ss_hot` and `--corner ss_cold`, each with and without `--schematic`, on the cmp_delay bench with fourteen clocked neighbours. Every slice of that bench is the extracted one in the extracted runs. The extracted slice misses the 2.5 ns limit, which stands in signoff/pending. The plot is made by `$PYTHON_EXE doc/slice_plot.py` after `make layout`.
+The extracted figures come from `signoff run signoff/gabrine_slice.toml` (drc, lvs, pex and the decision_delay row) in the CI run of af88b40, and the schematic ones from `signoff sim signoff/gabrine.toml cmp_delay --corner ss_hot` and `--corner ss_cold` with `--schematic`, on the cmp_delay bench with fourteen clocked neighbours. Every slice of that bench is the extracted one in the extracted runs. The extracted slice misses the 2.5 ns limit, which stands in signoff/pending. The plot is made by `$PYTHON_EXE doc/slice_plot.py` after `make layout`.
 
 ![The drawn slice, with the input pair in the bottom row and the second stage and latch in the top two rows](gabrine_slice.png)
 

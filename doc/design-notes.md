@@ -56,7 +56,7 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
   | 3/0.5 | 8/0.5 | 0.5, 0.5, -20.5, -16.5, -10.5 | 0.5, 0.5, -16.5, -8.5, -4.5 | 1.5, 3.5, 6.5, 10.5, -0.5 | -0.5, 0.5, 1.5, -4.5, -12.5 |
   | 2/0.5 | 2/0.5 | 0.5, 0.5, -9.5, -2.5, 1.5 | 0.5, 0.5, -6.5, 0.5, 3.5 | 1.5, 1.5, 7.5, -1.5, -2.5 | 0.5, 0.5, 2.5, 1.5, -0.5 |
 
-  Each row was drawn (the layout script's sizes), extracted and run with `signoff sim signoff/gabrine.toml cmp_offset --corner tt,ss_hot,ss_cold,ff_hot --at vcm=0.75,0.8,1.1,1.4,1.45 --samples 0`, on the bench with a 1 mV finest step (the first row's 0.8 and 1.4 V points were not run). The fnb device returns its charge at the first-stage decision, close to when a winner's pair drain falls into triode, and the pbuf device about a gate delay after the second stage, so the two trade the fast corner's top taps against tt's middle. Both are now 2/0.5 µm in two fingers, and every one of these transitions lies within 9.5 mV of its tap.
+  Each row was drawn (the layout script's sizes), extracted and run with `signoff sim signoff/gabrine.toml cmp_offset --corner tt,ss_hot,ss_cold,ff_hot --at vcm=0.75,0.8,1.1,1.4,1.45 --samples 0`, on the bench with a 1 mV finest step (the first row's 0.8 and 1.4 V points were not run). The fnb device returns its charge at the first-stage decision, close to when a winner's pair drain falls into triode, and the pbuf device about a gate delay after the second stage, so the two trade the fast corner's top taps against tt's middle. Both are now 2/0.5 µm, and every one of these transitions lies within 9.5 mV of its tap. They were later drawn as single fingers (below).
 
 ## Slice layout
 
@@ -100,5 +100,7 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **The sign-off run does not fit CI's two hours.** In a clean-clone `bash .ci/run` on 8 cores, with eight runs at a time, adc_function took 1950 to 2270 s a corner with the encoder in d_cosim and adc_ramp 1310 to 1360 s a sample at tt. One cmp_offset run with fifteen extracted slices takes about 80 s alone at ss_cold and 120 s with the machine full. The offset row's 360 runs then need about 480 to 720 CPU-minutes and the ramp's sixteen about 400, against 960 CPU-minutes in two hours on 8 cores for everything. The run was stopped before its end. Cheaper slices (fewer devices, a smaller extraction) or a cheaper offset bench are needed before the extracted design can be signed off in CI. `.options klu` cut one cmp_offset run's analysis from about 62 to 40 s, but its codes were not compared, so it is not used.
 - **Decisions near threshold lean on the cycles before them.** At ss_cold and 1.45 V a fine staircase that started one 0.25 mV step below the last low coarse level found the slice already high in one run, and starting it four steps lower moved the nominal transition from +11.4 to +11.9 mV. The fine staircase was then started 1 mV below the last low coarse level, before the search became a successive approximation, whose trials are as exposed to this history (R25 in the design review). The tail node is no longer reset to vdd, which is the likely path for this memory. The memory check of the first cut has not been run again.
 - **Offset figures that depend on the search's history (open).** At ss_cold and 1.45 V, with the compensation at 2/0.5 µm and no mismatch, a search that started at the first clock edge read the slice 21 mV above its tap, where the search after one cycle at the tap read 2.5 mV below it. Ten mismatch samples read -3 to +29 mV with the first search and -8.5 to +24.5 mV with the second, different per sample by up to 25 mV, a sigma near 10 mV either way (`signoff sim signoff/gabrine.toml cmp_offset --corner ss_cold --at vcm=1.45 --samples 10`, before the fingers were merged). A 2 pF capacitor on the vin bus did not narrow the spread (13, 13, 31, -5, 19 and 5 mV for six samples), so it is not the vin waveform alone. The slice at the top tap keeps a memory of tens of millivolts at ss_cold, most likely through its tail node, which is not reset. cmp_offset keeps its cycle at the tap before the search, and the row offset_sigma stays open.
-- **Fewer devices a slice.** The extracted slice carried 72 transistors, because every finger of the precharge, drain reset and compensation devices was one device. The precharge and drain resets are now single 4/0.35 µm fingers and each compensation device one finger (clk and clkd beside one end of the pair, fnb and pbuf beside the other, past the dummies), which leaves 64 and cuts the slice to 1115.7 µm². With the same neighbours the nominal transitions stayed within 8 mV of their taps at the four corners and 0.75 to 1.45 V (cmp_offset on a 4 mV search, no mismatch).
-- **Solver and encoder settings that leave the codes alone.** `.options klu` left every code of adc_function, adc_wakeup (three inputs) and adc_dynamic unchanged at tt, gave the same delays in cmp_delay to the picosecond, and the same transitions in cmp_offset at all four corners and five taps (no mismatch), at 0.56 to 0.78 of the time. It moved adc_powerdown's current at tt from 29.8 to 36.1 nA and the kickback of adc_dynamic by 0.1 mV, so adc_powerdown runs without it. adc_function now replays its encoder inputs through the RTL in Icarus like the ramp, and ran at tt in 551 s of analysis with klu against 1950 to 2270 s with d_cosim in the last CI run. adc_powerdown keeps the encoder in d_cosim at every corner.
+- **Fewer devices a slice.** The extracted slice carried 72 transistors, because every finger of the precharge, drain reset and compensation devices was one device. The precharge and drain resets are now single 4/0.35 µm fingers and each compensation device one finger (those on clkd and fnb beside one end of the pair, those on pbuf and clk beside the other, past the dummies), which leaves 64 and cuts the slice to 1115.7 µm². With the same neighbours the nominal transitions stayed within 8 mV of their taps at the four corners and 0.75 to 1.45 V (cmp_offset on a 4 mV search, no mismatch).
+- **Solver and encoder settings that leave the codes alone.** `.options klu` left every code of adc_function, adc_wakeup (three inputs) and adc_dynamic unchanged at tt, gave the same delays in cmp_delay to the picosecond, and the same transitions in cmp_offset at all four corners and five taps (no mismatch), at 0.56 to 0.78 of the time. In adc_transitions at tt it moved the transition at tap 15 by one 2 mV step (+3.0 mV without it, +1.0 mV with it), so that bench runs without klu. It moved adc_powerdown's current at tt from 29.8 to 36.1 nA and the kickback of adc_dynamic by 0.1 mV, so adc_powerdown runs without it. adc_function now replays its encoder inputs through the RTL in Icarus like the ramp, and ran at tt in 551 s of analysis with klu against 1950 to 2270 s with d_cosim in the last CI run. adc_powerdown keeps the encoder in d_cosim at every corner.
+- **The sign-off run back inside CI's time.** With adc_function replayed, klu in the slice and converter decks, the five-trial offset search and eight transistors fewer in each extracted slice, the clean-clone `bash .ci/run` of af88b40 took 4749 s on 8 cores, of which the spec check of signoff/gabrine.toml took 4531 s. adc_function took 424 to 495 s a corner, adc_ramp 860 to 1061 s of analysis a run, adc_transitions about 510 s, adc_wakeup 95 to 126 s, and cmp_offset 26 to 47 s a run with the machine full. It is still far over the 30-minute aim.
+- **Power-down current near its limit (open).** The same CI run reads 9.86 µA at ff_hot against 10 µA, where the first cut read 3.9 µA. The split between the slices, the ladder and the clock block was not measured on this design.
