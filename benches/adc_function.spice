@@ -34,11 +34,11 @@ vin_src vin_src 0 pwl(
 + )
 rin vin_src vin {rsource}
 
-* every accepted time point is printed, which keeps each clock edge in order with the
-* thermometer edges for the replay
 * klu left every code unchanged at tt
 .options klu
 
+* every accepted time point is printed, which keeps each clock edge in order with the
+* thermometer edges for the replay
 .save v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 + v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
 .tran 1n {tstart+16*thold+30n}

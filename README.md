@@ -53,7 +53,7 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`). |
 | `make checks` | Runs the block checks behind the datasheet's timing figures (chk_clock and chk_ladder) at the four corners and the slice's energy (cmp_energy) at tt, from benches/checks.toml. Not part of CI, a few minutes. |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the ranges that the corners leave out (doc/crossings.md). Not part of CI, about 40 CPU-minutes. |
-| `make fine-ramp` | Runs the ramp at 100 conversions per LSB at tt and ss_cold over the dnl row's four mismatch samples (benches/fine_ramp.toml). Not part of CI, about an hour of one core per run. `JOBS=N` sets the parallel runs (3 by default). |
+| `make fine-ramp` | Runs the ramp at 100 conversions per LSB at tt and ss_cold over the dnl row's four mismatch samples (benches/fine_ramp.toml). Not part of CI, two to three hours of one core per run on the extracted slice (estimated from adc_ramp's rate), and not yet run on this design. `JOBS=N` sets the parallel runs (3 by default). |
 
 `signoff sim signoff/gabrine.toml BENCH --corner tt` runs one bench at one corner while designing.
 
