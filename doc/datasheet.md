@@ -97,7 +97,7 @@ The transitions of the whole core at taps 1, 2, 8, 14 and 15 lie within 1.6, 4.4
 
 The converter reads 24.4 dB SNDR from 64 coherent conversions of a full-scale 48.4 MHz tone at tt (20.2 dB at ss_cold, 22.8 dB at ss_hot, 24.4 dB at ff_hot), and leaves 3.7 mV·ns of error on vin 1 to 2 ns after each clock edge at tt (adc_dynamic, CI run, figures sndr_db and vin_error_mv_ns, judged by no row).
 
-Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone, 2.25 mW from vdd and 0.27 mW in the ladder at tt (2.01 mW at ss_cold, 2.11 mW at ss_hot and 3.33 mW at ff_hot). The encoder runs as RTL, so its share is not included. One slice drew 851 fJ a conversion with its clock pins on the schematic before the compensation was resized (cmp_energy, tt, make checks), and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks).
+Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone, 2.25 mW from vdd and 0.27 mW in the ladder at tt (2.01 mW at ss_cold, 2.11 mW at ss_hot and 3.33 mW at ff_hot). The encoder runs as RTL, so its share is not included. One extracted slice draws 1417 fJ a conversion with its clock pins, 136 fJ of it through the pins (cmp_energy, tt, vin ±25 mV about the 1.1 V tap, `signoff sim benches/checks.toml cmp_energy --corner tt`), against 851 fJ on the schematic before the compensation was resized, and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks).
 
 The power-down current reaches 9.86 µA at ff_hot, close to its 10 µA limit, and 15 to 93 nA at the other corners (adc_powerdown, CI run, pin clock running). The first cut drew 3.9 µA there. How the present figure splits between the slices, the ladder and the clock block was not measured (the clock block leaks 18.9 nA at ff_hot, chk_clock).
 
