@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand arithmetic, with each finding shown by a concrete failing case. A second reading of the plan later added case W1. The first cut was then reviewed by simulating one block at a time (R11 to R16), and the revised plan was read again by a fresh reviewer (R17 to R21) before the comparator was redesigned (R22 came from the comparator's own runs). The bench changes that fit the sign-off run into CI's time were read by one more fresh reviewer, with only the specification and the changed plan, after they were built (R23 to R29). The change that sized the state-fired compensation on the extracted slice and cut the benches' run time was read by another fresh reviewer in the same way, after the comparator variants had been run and before the change was committed (R30 to R33). Each finding says whether it was taken, and names the run that covers it. The CI runs named here are rows of ``signoff run signoff/gabrine.toml``.
+The plan was reviewed before any circuit existed, by reading and hand arithmetic, with each finding shown by a concrete failing case. A second reading of the plan later added case W1. The first cut was then reviewed by simulating one block at a time (R11 to R16), and the revised plan was read again by a fresh reviewer (R17 to R21) before the comparator was redesigned (R22 came from the comparator's own runs). The bench changes that fit the sign-off run into CI's time were read by one more fresh reviewer, with only the specification and the changed plan, after they were built (R23 to R29). The changes that cut the benches' run time, with the change to the compensation then proposed (the fnb device removed, later dropped for 2/0.5 µm devices of both kinds), were read by another fresh reviewer in the same way before they were committed (R30 to R33). Each finding says whether it was taken, and names the run that covers it. The CI runs named here are rows of ``signoff run signoff/gabrine.toml``.
 
 .. list-table::
    :header-rows: 1
