@@ -140,7 +140,7 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R25
      - serious
      - cmp_offset's successive approximation. One wrong decision on an early trial (the first cycle after the operating point, or a metastable decision) fixes the figure without any guard noticing, because the later trials are not all equal.
-     - Not taken. The search starts on the first cycle, which gave the same figures as a search after one settling cycle for two mismatch samples at ss_hot and 0.75 V. Verify cycles would add a third to the bench's time. The sample-and-hold reads q through a behavioural source, so it draws no charge from q.
+     - Taken in part. The search runs after one cycle at the tap. At ss_hot and 0.75 V two mismatch samples read the same with and without that cycle, but at ss_cold and 1.45 V a search from the first edge read the nominal slice 21 mV above its tap against 2.5 mV below it, and samples up to 25 mV apart, so the figure there depends on the trials' history (open, with row offset_sigma). Verify cycles would add a third to the bench's time. The sample-and-hold reads q through a behavioural source, so it draws no charge from q.
      - The settle comparison in the design notes, and row offset_sigma (CI).
    * - R26
      - minor
