@@ -35,16 +35,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 mode
 C {lab_pin.sym} 620 -90 0 0 {name=lM3S lab=vss}
 C {lab_pin.sym} 620 -120 0 0 {name=lM3B lab=vss}
 T {M3 input inverter, same load on outp and outn} 640 -84 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M5 L=0.18 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 1 {name=lM5G lab=sb}
 C {lab_pin.sym} 220 -230 0 0 {name=lM5S lab=vdd}
 C {lab_pin.sym} 220 -200 0 0 {name=lM5B lab=vdd}
-T {M5 nand pull-up, drives the encoder input} 240 -164 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 -200 0 1 {name=M6 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {M5 nand pull-up, drives the encoder input; 0.18 long against power-down leakage} 240 -164 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -200 0 1 {name=M6 L=0.18 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 -200 0 0 {name=lM6G lab=qb}
 C {lab_pin.sym} 320 -230 0 1 {name=lM6S lab=vdd}
 C {lab_pin.sym} 320 -200 0 1 {name=lM6B lab=vdd}
-T {M6 nand pull-up, drives the encoder input} 190 -164 0 0 0.16 0.16 {}
+T {M6 nand pull-up, drives the encoder input; 0.18 long against power-down leakage} 190 -164 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -100 0 1 {name=lM7G lab=sb}
 C {lab_pin.sym} 220 -70 0 0 {name=lM7S lab=stackq}
@@ -56,16 +56,16 @@ C {lab_pin.sym} 180 -20 0 1 {name=lM8G lab=qb}
 C {lab_pin.sym} 220 10 0 0 {name=lM8S lab=vss}
 C {lab_pin.sym} 220 -20 0 0 {name=lM8B lab=vss}
 T {M8 nand stack} 240 16 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M9 L=0.18 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 1 {name=lM9G lab=rb}
 C {lab_pin.sym} 820 -230 0 0 {name=lM9S lab=vdd}
 C {lab_pin.sym} 820 -200 0 0 {name=lM9B lab=vdd}
-T {M9 nand pull-up, drives the encoder input} 840 -164 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -200 0 1 {name=M10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {M9 nand pull-up, drives the encoder input; 0.18 long against power-down leakage} 840 -164 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -200 0 1 {name=M10 L=0.18 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 -200 0 0 {name=lM10G lab=q}
 C {lab_pin.sym} 920 -230 0 1 {name=lM10S lab=vdd}
 C {lab_pin.sym} 920 -200 0 1 {name=lM10B lab=vdd}
-T {M10 nand pull-up, drives the encoder input} 790 -164 0 0 0.16 0.16 {}
+T {M10 nand pull-up, drives the encoder input; 0.18 long against power-down leakage} 790 -164 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -100 0 1 {name=lM11G lab=rb}
 C {lab_pin.sym} 820 -70 0 0 {name=lM11S lab=stackqb}

@@ -36,7 +36,7 @@ array set size {
     outp_buf_n    {1 0.15}
     latch_in_p    {2 0.15}
     latch_in_n    {1 0.15}
-    nand_p        {2 0.15}
+    nand_p        {2.4 0.18}
     nand_n        {2 0.15}
 }
 

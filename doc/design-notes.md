@@ -58,6 +58,8 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 
   Each row was drawn (the layout script's sizes), extracted and run with `signoff sim signoff/gabrine.toml cmp_offset --corner tt,ss_hot,ss_cold,ff_hot --at vcm=0.75,0.8,1.1,1.4,1.45 --samples 0`, on the bench with a 1 mV finest step (the first row's 0.8 and 1.4 V points were not run). The fnb device returns its charge at the first-stage decision, close to when a winner's pair drain falls into triode, and the pbuf device about a gate delay after the second stage, so the two trade the fast corner's top taps against tt's middle. Both are now 2/0.5 µm, and every one of these transitions lies within 9.5 mV of its tap. They were later drawn as single fingers (below).
 
+- **Minimum-length PMOS leaked in power-down.** With pd high every slice holds fn and fp at vdd and its outputs low, so five pfet_01v8 devices at L = 0.15 µm sit off with the full supply across them. At ff_hot they drew 640 nA a slice and 9.66 of the converter's 9.82 µA from vdd (adc_powerdown, ff_hot, with the supply of each block measured apart): the fnb and fpb inverters 95 nA each, the pbuf inverter 95 nA, the latch's NAND pull-ups 190 nA, the pull-up of the delay chain's output 136 nA and the second-stage tail 30 nA. A 2 µm pfet_01v8 leaks 95 nA at L = 0.15 µm, 20 nA at 0.16 µm, 4.8 nA at 0.17 µm and 1.5 nA at 0.18 µm there. Lengthening the three compensation drivers' PMOS to 0.18 µm moved the top transitions by 6 to 8 mV (adc_transitions at ff_hot, 13.8 mV with 2.4/0.18 µm and 15.8 mV with 2/0.18 µm against 7.8 mV), since they time the state-fired compensation, so they stay at 2/0.15 µm. The latch's four NAND pull-ups are 2.4/0.18 µm now, which brings the power-down current at ff_hot from 9.86 to 7.05 µA and leaves room for the routed encoder, at a cost of 0.16 ns of decision delay at ss_cold (4.18 ns) and 0.11 ns at ss_hot (3.81 ns) on the extracted slice (`signoff run signoff/gabrine_slice.toml`). The delay chain's pull-up and the second-stage tail set the release and the regeneration and were left at 0.15 µm.
+
 ## Slice layout
 
 - **Wiring doubles the decision delay.** The drawn slice decides in 3.81 ns at ss_hot and 4.16 ns at ss_cold (cmp_delay with fourteen clocked neighbours, 5 mV at the 0.75 V tap), against 2.08 and 2.14 ns on the schematic. Its transition also moves from −2.9 to +0.4 mV at ss_hot. Magic extracts 189 fF of wiring in all, 14 to 15 fF on fn and fp, 8 to 9 fF on the pair drains and 10 to 12 fF on outp and outn. On the earlier single-slice cmp_delay bench and the comparator's previous sizes, with every wiring capacitor of the extracted netlist scaled by 0, 0.25 and 0.5, the slice decides in 2.24, 2.61 and 2.97 ns at ss_hot (3.71 ns unscaled), and removing the wiring of one net group at a time shows no single culprit (fn and fp 0.6 ns, pair drains 0.45 ns, tg, outp and outn, clki and the compensation drivers 0.2 to 0.3 ns each). About half of the wiring sat in the generated devices themselves, whose contact stripes carried metal1 over their whole width. Leaving the stripes in local interconnect with one via at the end cut the total from 211 to 192 fF and the delay at ss_hot from 3.83 to 3.69 ns (before the comparator's last resizing). Tighter track pitch, finger splits and row reordering moved the delay by less than 0.1 ns. Not fixed: the comparator needs about 1.5 ns of margin on the schematic to meet the limit once drawn.
