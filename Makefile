@@ -11,9 +11,9 @@ PYTHON := $(VENV)/bin/python
 RUN := env PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 JOBS ?= 3
 
-.PHONY: all netlist rtl layout venv test signoff check demo checks crossings fine-ramp clean
+.PHONY: all netlist rtl layout flow venv test signoff check demo checks crossings fine-ramp clean
 
-all: netlist rtl layout
+all: netlist rtl layout flow
 
 rtl: $(COSIM) $(REPLAY)
 
@@ -46,6 +46,19 @@ $(COSIM): rtl/gabrine_encoder_cosim.sv rtl/gabrine_encoder.sv
 $(REPLAY): rtl/gabrine_encoder_replay.sv rtl/gabrine_encoder.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# the encoder through the stock OpenROAD flow, then on the kit's cell transistors for the benches
+CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+ENCODER_SPICE := build/flow/gabrine_encoder.spice
+
+flow: $(ENCODER_SPICE)
+
+$(ENCODER_SPICE): flow/run.sh flow/config.mk flow/gabrine_encoder.sdc flow/report.tcl rtl/gabrine_encoder.sv \
+		gabrine/flowreport.py gabrine/cellnetlist.py
+	rm -f $@
+	flow/run.sh build/flow
+	python3 -m gabrine.cellnetlist build/flow/gabrine_encoder_routed.v $(CELLS_SPICE) $@ \
+		--ports clk pd 'therm[0:14]' 'code[0:3]' valid VDD VSS
 
 venv: $(VENV)/installed
 

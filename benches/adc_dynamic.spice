@@ -1,6 +1,7 @@
 * gabrine adc_dynamic: near-Nyquist full-scale tone for kickback, power and the error on vin
 .include $ROOT/analog/gabrine_core.spice
 .include $ROOT/benches/adc_supplies.spice
+.include $ROOT/benches/adc_encoder.spice
 
 * taps settle with the clock stopped, then 64 coherent conversions
 .param trelease=20n tstatic=295n tclock0=300n tsettle=400n samples=64 cycles=31
@@ -15,17 +16,19 @@ vin_src vin_src 0 sin({(vrefh+vrefl)/2} {(vrefh-vrefl)/2} {fin} {tsettle})
 rin vin_src vin {rsource}
 
 * measures run on the simulator's own time points; post replays the printed encoder inputs
-* into the RTL, since d_cosim would double the run
+* into the RTL and counts the conversions where the routed encoder's own pins differ from it
 * klu left every code, the power and the tone unchanged at tt and moved kickback by 0.1 mV
 .options klu
 
 .save v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 + v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(vin) v(vin_src) v(vdd) v(vrefh) v(vrefl)
++ v(code0) v(code1) v(code2) v(code3) v(valid)
 + i(vdd) i(vrefh_src) i(vrefl_src)
 .save v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15)
 .tran 1n {tsettle+(samples+3)/fclk}
 .print tran v(pd) v(clk_logic) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 + v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14)
++ v(code0) v(code1) v(code2) v(code3) v(valid)
 
 * power into the pins over the record
 .meas tran pvdd avg par('-v(vdd)*i(vdd)') from={tsettle} to={tsettle+samples/fclk}

@@ -1,6 +1,7 @@
 * gabrine adc_powerdown: supply and reference current with pd high and the clock running
 .include $ROOT/analog/gabrine_core.spice
-.include $ROOT/benches/adc_fixture.spice
+.include $ROOT/benches/adc_supplies.spice
+.include $ROOT/benches/adc_encoder.spice
 
 .param tclock0=5n tfrom=100n tto=200n
 

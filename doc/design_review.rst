@@ -55,8 +55,8 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R9
      - minor
      - power and pd_current at any corner. The encoder runs as RTL in d_cosim, so the rows judge the analog blocks alone.
-     - The routed encoder will run on the kit's cell transistors in adc_dynamic and adc_powerdown.
-     - Pending row gabrine:logic_share until the flow is built.
+     - The encoder goes through the stock OpenROAD flow (flow/run.sh), and its routed netlist runs on the kit's cell transistors in adc_dynamic and adc_powerdown. It adds 0.28 mW at tt and 24.6 nA at ff_hot. The core's estimated flip-flop loads stay beside it (about 0.02 mW).
+     - Rows power and pd_current with the routed encoder (sims at tt and ff_hot, design notes, Encoder).
    * - R10
      - minor
      - A whole sign-off run on 8 cores. The plan already adds up to about 200 CPU-minutes, so a fault aimed at a long bench pushes the run past 35 minutes.

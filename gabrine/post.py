@@ -256,7 +256,19 @@ def dynamic(run):
     if not valid.all():
         raise MeasureError("tone conversions without valid")
     ratio, enob = sndr(codes, cycles)
-    return {"sndr_db": ratio, "enob": enob}
+    return {"sndr_db": ratio, "enob": enob, "routed_disagreements": routed_disagreements(run, first, first + samples - 1)}
+
+
+def routed_disagreements(run, first, last):
+    """Conversions whose code or valid at the routed encoder's pins differs from the RTL replay."""
+    for name in CODE_COLUMNS:
+        if name not in run.record:
+            raise MeasureError(f"the log has no column {name} of the routed encoder")
+    edges = np.array([run.edge(n) for n in range(first, last + 1)])
+    reads = edges + (LATENCY + READ_PHASE) * run.period
+    replayed = run.bits_at(reads)
+    routed = Run.bits_at(run, reads)
+    return int(np.count_nonzero((replayed[0] != routed[0]) | (replayed[1] != routed[1])))
 
 
 def ladder_settling(folder, tolerance=0.01):

@@ -5,6 +5,7 @@ from gabrine.measure import MeasureError
 from gabrine.stimulus import LSB, VREFL
 import numpy as np
 
+from gabrine.spicelog import read_tables
 from synthetic import (ROOT, converter_log, deck_params, encoder_input_log, ramp_input, staircase_input, table_log,
                        write_run)
 
@@ -231,3 +232,45 @@ def test_ladder_that_never_settles_fails(tmp_path, monkeypatch):
     ladder_log(tmp_path, tau=100e-9)
     with pytest.raises(MeasureError, match="not settled"):
         post.ladder_settling(tmp_path)
+
+
+def tone_run(tmp_path, **options):
+    params = deck_params("adc_dynamic")
+    fin = FCLK * params["cycles"] / params["samples"]
+    middle, swing = (VREFL + 16 * LSB + VREFL) / 2, 8 * LSB
+
+    def vin(time):
+        return middle + swing * np.sin(2 * np.pi * fin * np.clip(time - params["tsettle"], 0, None))
+
+    stop = params["tsettle"] + (params["samples"] + 3) / FCLK
+    pins = read_tables(converter_log(params, vin, stop, step=0.5e-9, **options))
+    inputs = read_tables(encoder_input_log(params, vin, stop))
+    columns = {name: wave for name, wave in {**inputs, **pins}.items() if name != "time"}
+    write_run(tmp_path, table_log(inputs["time"], columns))
+    return post.ReplayRun("adc_dynamic", tmp_path, VDD, FCLK, root=ROOT)
+
+
+def test_routed_codes_that_match_the_replay_give_no_disagreement(tmp_path):
+    figures = post.dynamic(tone_run(tmp_path))
+    assert figures["routed_disagreements"] == 0
+    assert figures["sndr_db"] > 20
+
+
+def test_routed_codes_with_swapped_bits_disagree_where_the_bits_differ(tmp_path):
+    run = tone_run(tmp_path, bits=(1, 0, 2, 3))
+    first, _ = run.edges_between(run.param("tsettle"), run.param("tsettle") + run.period)
+    _, codes, _ = run.conversions(first, first + int(run.param("samples")) - 1)
+    differing = np.count_nonzero((codes & 1) != ((codes >> 1) & 1))
+    assert differing > 10
+    assert post.dynamic(run)["routed_disagreements"] == differing
+
+
+def test_routed_codes_one_cycle_late_disagree(tmp_path):
+    assert post.dynamic(tone_run(tmp_path, latency=3))["routed_disagreements"] > 30
+
+
+def test_tone_without_the_routed_encoders_pins_fails(tmp_path):
+    run = tone_run(tmp_path)
+    del run.record["v(code2)"]
+    with pytest.raises(MeasureError, match="code2"):
+        post.dynamic(run)

@@ -19,7 +19,7 @@ The design is described in doc/datasheet.md. The plan's review findings and thei
 
 ## Results
 
-The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and KLayout and LVS-matched, and every converter figure is simulated with the extracted slice in all fifteen places. The converter reads every code of the staircase at the four corners, its DNL stays at 0.35 LSB or under with no missing code, and every transition of adc_transitions lies within 7.8 mV of its tap. It does not yet meet its whole specification: the extracted slice decides in 4.0 ns, the slice at the top tap has an offset sigma of 8.5 mV at ss_cold, and the converter draws 2.52 mW at tt. Each open row stands with its reason and attempts in signoff/pending, which CI prints. "CI run" below is the clean-clone `bash .ci/run` of commit af88b40, which ended SIGNOFF OPEN for both configurations and took 4749 s on 8 cores. The only bench changed after it is adc_transitions, which no longer uses klu and was run again at the four corners. doc/datasheet.md gives more runs behind each figure.
+The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and KLayout and LVS-matched, and every converter figure is simulated with the extracted slice in all fifteen places. The converter reads every code of the staircase at the four corners, its DNL stays at 0.35 LSB or under with no missing code, and every transition of adc_transitions lies within 7.8 mV of its tap. It does not yet meet its whole specification: the extracted slice decides in 4.0 ns, the slice at the top tap has an offset sigma of 8.5 mV at ss_cold, and the converter draws 2.79 mW at tt with the routed encoder. Each open row stands with its reason and attempts in signoff/pending, which CI prints. "CI run" below is the clean-clone `bash .ci/run` of commit af88b40, which ended SIGNOFF OPEN for both configurations and took 4749 s on 8 cores. The benches changed after it are adc_transitions, which no longer uses klu and was run again at the four corners, and adc_dynamic and adc_powerdown, which now hold the routed encoder on the kit's cells and were run again at tt and ff_hot. doc/datasheet.md gives more runs behind each figure.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -31,24 +31,25 @@ The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and
 | offset_sigma_stretch (stretch) | 3 mV | 8.47 mV, and 3.28, 3.54 and 2.92 mV at 1.45 V at tt, ss_hot and ff_hot | as above | cmp_offset, CI run | missed, gates nothing |
 | decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.02 ns extracted (3.70 ns at ss_hot) | ss_cold | cmp_delay, CI run | pending |
 | kickback, peak on any tap | 12 mV | 4.91 mV | ss_cold (4.06 to 4.91 mV) | adc_dynamic, CI run | met |
-| power, full-scale 48.4 MHz tone | 2 mW | 2.52 mW, analog blocks only | tt | adc_dynamic, CI run | pending |
+| power, full-scale 48.4 MHz tone | 2 mW | 2.79 mW with the routed encoder (2.52 mW without it) | tt | adc_dynamic, sim at tt | pending |
 | wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup, CI run | met |
-| pd_current, clock running | 10 µA | 9.86 µA, analog blocks only | ff_hot | adc_powerdown, CI run | met |
+| pd_current, clock running | 10 µA | 9.92 µA with the routed encoder (9.86 µA without it) | ff_hot | adc_powerdown, sim at ff_hot | met |
 | transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
-| logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
+| logic_setup_slack, logic_hold_slack, logic_violations | 0 ns, 0 ns, 0 | 0.487 ns, 0.197 ns, 0 | slow and fast Liberty | logic_flow, `make flow` | met |
 
 ## Use
 
-The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, xschem, Icarus Verilog, Magic, Netgen, KLayout and the sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under $FLOW_HOME (with its OpenROAD and Yosys) and the sky130A PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 On a fresh machine of this kind, each of these commands does all of its own set-up (a Python environment in .venv, the netlists and the encoder's simulation image under build/):
 
 | Command | What it does |
 |---|---|
 | `make demo` | Runs the whole converter on transistors at tt over a staircase of the sixteen code centres and prints the codes read at each level. |
+| `make flow` | Runs the encoder through the stock OpenROAD flow (flow/run.sh, about 3 minutes on 2 cores) into build/flow, prints its slack and violations, and types the routed netlist out as SPICE on the kit's cells for the benches (part of `make all`). |
 | `make layout` | Draws the comparator slice in Magic from layout/gabrine_slice.tcl into build/layout/gabrine_slice.gds (part of `make all`). |
 | `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`). |
 | `make checks` | Runs the block checks behind the datasheet's timing figures (chk_clock and chk_ladder) at the four corners and the slice's energy (cmp_energy) at tt, from benches/checks.toml. Not part of CI, a few minutes. |
@@ -64,8 +65,9 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
 | rtl/ | The encoder, its d_cosim wrapper and the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup |
 | layout/ | The Magic script that draws gabrine_slice |
+| flow/ | The encoder's OpenROAD configuration, its constraints, the script that runs the flow and the session that reports it |
 | benches/ | ngspice decks, one per bench, the scripts that type out the regular ones (slice_fixture, adc_transitions), and the configurations of the runs outside CI (checks.toml, fine_ramp.toml) |
-| gabrine/ | Python stimulus, measurements and the benches' post-processing |
+| gabrine/ | Python stimulus, measurements, the benches' post-processing and the routed encoder's SPICE writer |
 | tests/ | pytest known-answer tests, with cases/ and faults/ |
 | signoff/ | The sign-off configurations (the converter, and the drawn slice of kind analog), the copy of the locked limits and the pending list |
 | doc/ | Datasheet, crossings, design review table, design notes, the slice's layout plot and the script that draws it |

@@ -1,6 +1,6 @@
 # Gabrine datasheet
 
-Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. It is meant for the signal-strength and AGC path of a duty-cycled receiver, where a valid code must be available within ten clock cycles of wake-up. The comparator slice is drawn and extracted, and every converter figure below is simulated with the extracted slice in all fifteen places. The ladder and the clock block are simulated from their schematics with estimated wire loads, and the encoder runs as RTL. The macro as a whole has not been drawn, so its area is an estimate.
+Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. It is meant for the signal-strength and AGC path of a duty-cycled receiver, where a valid code must be available within ten clock cycles of wake-up. The comparator slice is drawn and extracted, and every converter figure below is simulated with the extracted slice in all fifteen places. The ladder and the clock block are simulated from their schematics with estimated wire loads. The encoder runs as RTL, except in the power and power-down benches, where its routed netlist runs on the kit's cell transistors. The macro as a whole has not been drawn, so its area is an estimate.
 
 ## Pins
 
@@ -61,7 +61,7 @@ When pd falls the ladder switch closes and the synchroniser clears on the second
 
 ## Performance
 
-The figures below are for the revised comparator with the drawn slice extracted in every place, the ladder and clock block as schematics and the encoder as RTL. "CI run" is the clean-clone `bash .ci/run` of commit af88b40 (`signoff run signoff/gabrine.toml`, every row at every corner and sample it asks for, 4749 s on 8 cores), and "sim" is `signoff sim signoff/gabrine.toml BENCH --corner CORNER`. adc_transitions is the only bench changed since that run (it no longer uses klu), and its figures come from a sim at the four corners.
+The figures below are for the revised comparator with the drawn slice extracted in every place, the ladder and clock block as schematics and the encoder as RTL, or as its routed netlist on the kit's cells in adc_dynamic and adc_powerdown. "CI run" is the clean-clone `bash .ci/run` of commit af88b40 (`signoff run signoff/gabrine.toml`, every row at every corner and sample it asks for, 4749 s on 8 cores), and "sim" is `signoff sim signoff/gabrine.toml BENCH --corner CORNER`. adc_transitions (which no longer uses klu), adc_dynamic and adc_powerdown (which now hold the routed encoder) changed after that run, and their figures come from sims.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -73,14 +73,14 @@ The figures below are for the revised comparator with the drawn slice extracted 
 | offset_sigma_stretch (stretch) | 3 mV | 8.47 mV, and 3.28, 3.54 and 2.92 mV at 1.45 V at tt, ss_hot and ff_hot | as above | cmp_offset, CI run | missed, gates nothing |
 | decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.02 ns extracted (3.70 ns at ss_hot) | ss_cold | cmp_delay, CI run | pending |
 | kickback, peak on any tap | 12 mV | 4.91 mV | ss_cold (4.06 to 4.91 mV) | adc_dynamic, CI run | met |
-| power, full-scale 48.4 MHz tone | 2 mW | 2.52 mW, analog blocks only | tt | adc_dynamic, CI run | pending |
+| power, full-scale 48.4 MHz tone | 2 mW | 2.79 mW with the routed encoder (2.52 mW without it) | tt | adc_dynamic, sim at tt | pending |
 | wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup, CI run | met |
-| pd_current, clock running | 10 µA | 9.86 µA, analog blocks only | ff_hot | adc_powerdown, CI run | met |
+| pd_current, clock running | 10 µA | 9.92 µA with the routed encoder (9.86 µA without it) | ff_hot | adc_powerdown, sim at ff_hot | met |
 | transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
-| logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
+| logic_setup_slack, logic_hold_slack, logic_violations | 0 ns, 0 ns, 0 | 0.487 ns, 0.197 ns, 0 | slow and fast Liberty | logic_flow (flow/run.sh) | met |
 
 Offset is the sigma over 30 fixed-seed mismatch samples of one slice among fourteen clocked neighbour slices at their own taps, each tap through its ladder Thevenin resistance and capacitor, found by a successive approximation to 4 mV after one cycle at the tap. Its sigma and mean (mV) over the twelve points of the row, from the CI run:
 
@@ -97,9 +97,31 @@ The transitions of the whole core at taps 1, 2, 8, 14 and 15 lie within 1.6, 4.4
 
 The converter reads 24.4 dB SNDR from 64 coherent conversions of a full-scale 48.4 MHz tone at tt (20.2 dB at ss_cold, 22.8 dB at ss_hot, 24.4 dB at ff_hot), and leaves 3.7 mV·ns of error on vin 1 to 2 ns after each clock edge at tt (adc_dynamic, CI run, figures sndr_db and vin_error_mv_ns, judged by no row).
 
-Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone, 2.25 mW from vdd and 0.27 mW in the ladder at tt (2.01 mW at ss_cold, 2.11 mW at ss_hot and 3.33 mW at ff_hot). The encoder runs as RTL, so its share is not included. One extracted slice draws 1417 fJ a conversion with its clock pins, 136 fJ of it through the pins (cmp_energy, tt, vin ±25 mV about the 1.1 V tap, `signoff sim benches/checks.toml cmp_energy --corner tt`), against 851 fJ on the schematic before the compensation was resized, and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks).
+Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone. At tt the converter draws 2.79 mW with the routed encoder, 2.52 mW from vdd and 0.27 mW in the ladder. The encoder's share is 0.28 mW (2.52 mW without it, same bench and corner), of which 0.13 mW is its clock tree and flip-flops with the thermometer lines still. The other corners (2.01 mW at ss_cold, 2.11 mW at ss_hot and 3.33 mW at ff_hot) are from the CI run without the encoder. One extracted slice draws 1417 fJ a conversion with its clock pins, 136 fJ of it through the pins (cmp_energy, tt, vin ±25 mV about the 1.1 V tap, `signoff sim benches/checks.toml cmp_energy --corner tt`), against 851 fJ on the schematic before the compensation was resized, and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks).
 
-The power-down current reaches 9.86 µA at ff_hot, close to its 10 µA limit, and 15 to 93 nA at the other corners (adc_powerdown, CI run, pin clock running). The first cut drew 3.9 µA there. How the present figure splits between the slices, the ladder and the clock block was not measured (the clock block leaks 18.9 nA at ff_hot, chk_clock).
+The power-down current reaches 9.92 µA at ff_hot with the routed encoder, close to its 10 µA limit (adc_powerdown, `signoff sim signoff/gabrine.toml adc_powerdown --corner ff_hot`, pin clock running), and 9.86 µA with the RTL. The encoder itself leaks 24.6 nA there (design notes, Encoder). The other corners drew 15 to 93 nA without the encoder (CI run) and were not run again. The first cut drew 3.9 µA there. How the present figure splits between the slices, the ladder and the clock block was not measured (the clock block leaks 18.9 nA at ff_hot, chk_clock).
+
+## Encoder
+
+The encoder (rtl/gabrine_encoder.sv) goes through the kit's stock OpenROAD flow on sky130hd by flow/run.sh, which reads flow/config.mk and the constraints in flow/gabrine_encoder.sdc and writes its work under the folder that it is given (build/flow from `make flow`, part of `make all`, or the bench's run folder). The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together, with a 5% early and late derate, 0.1 ns of clock uncertainty and 0.1 ns of setup and hold margin. The run then reads the routed database again with the extracted parasitics, prints the worst slack of both corners and the routing DRC and antenna violations, and writes the routed netlist with every placed cell. `make flow` types that netlist out as a SPICE subcircuit on the kit's cells (gabrine/cellnetlist.py), which adc_dynamic and adc_powerdown instantiate.
+
+| Constraint | Value |
+|---|---|
+| clk_logic (port clk) | 100 MHz |
+| therm[14:0] | settled 2.5 ns after the rising edge at most, taken on the falling edge, driven like inv_1 |
+| code[3:0], valid | 5 ns after the rising edge at most, 10 fF |
+| pd | asynchronous, 5 ns to every reset pin, no removal check |
+
+| Routed encoder | Value |
+|---|---|
+| Worst setup slack | 0.487 ns (slow), 2.401 ns (fast) |
+| Worst hold slack | 0.197 ns (fast), 0.850 ns (slow) |
+| Routing DRC and antenna violations | 0 |
+| Cells | 38 flip-flops, 76 other logic cells, 50 taps, 355 fillers, no decaps |
+| Die, core | 67.8 × 67.8 µm, 63.5 × 62.6 µm, cells 1809 µm² (46% after repair) |
+| Run time | 183 s on 2 cores (flow and report) |
+
+The figures come from `make flow`, the same script that the logic_flow bench runs. The slow path is the ones count, nine full-adder stages from the rising-edge copy of the thermometer code to the code register.
 
 ## Area
 

@@ -75,6 +75,16 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Encoder loads below the next stage (R16).** clk_logic carried 15 fF in the core against the encoder's 38 flip-flops. Until the routed encoder replaces the RTL, the core loads clk_logic with 83 fF (100 µm of wire and 38 CLK pins of sky130_fd_sc_hd__dfrtp_1 or dfrtn_1 at 1.79 fF, from the kit's tt Liberty) and each thermometer line with 9.5 fF (50 µm of wire and one D pin at 1.98 fF). With these loads and the lighter clock tree the converter draws 1.55 mW at tt on true time points (adc_dynamic), against 1.66 mW for the first cut.
 - **Native switches for headroom at the top tap.** nfet_03v3_nvt series switches raised the offset sigma at 1.45 V and ss_hot to 6.4 mV (12 samples). Not used.
 
+## Encoder
+
+- **Ones count at the slow corner.** The ones count maps onto nine full-adder stages between the rising-edge copy of the thermometer code and the code register, and each sky130_fd_sc_hd__fa_1 takes 1.1 to 1.2 ns at ss, 100 C and 1.60 V. The path to code[2] had −0.071 ns of slack after clock tree synthesis and −0.085 ns on global-route parasitics. The stock repair upsized one cell and then two, and the routed encoder ends with 0.487 ns of setup slack at the slow corner on extracted parasitics. The code register's full cycle is what keeps this path inside 10 ns.
+- **Corners renamed in the timer.** The report session first stopped on `invalid command name "sta::find_corner"`, because the OpenSTA inside OpenROAD 26Q2 calls corners scenes. flow/report.tcl asks sta::worst_slack_scene for each scene and prints it through sta::format_time, since the raw value is in seconds.
+- **Physical cells missing from the flow's netlist.** The stock 6_final.v is written without physical-only cells, so it lacks the 50 taps and 355 fillers. flow/report.tcl writes its own netlist from 6_final.odb with power pins and every placed cell. The stock sky130hd flow places no decap cells, and the kit's tap and filler subcircuits hold no devices, so the leakage in the benches comes from the 114 logic cells.
+- **Encoder power above the plan's share.** The plan gave the logic about 0.2 mW at tt. With the routed encoder adc_dynamic reads 2.79 mW against 2.52 mW with the RTL, so the encoder draws 0.28 mW. The encoder alone with its thermometer lines held still draws 0.13 mW from its clock tree and flip-flops (a scratch deck at tt, clk_logic through 50 Ω with 100 ps edges). The stock flow also puts a sky130_fd_sc_hd__clkdlybuf4s15_1 behind every port (16 inputs, 5 outputs). Its share of the rest was not measured. The power row was already missed and stays in signoff/pending.
+- **Flip-flop loads counted twice.** gabrine_core still carries the estimated loads of the encoder's flip-flops, 68 fF on clk_logic and 2 fF on each thermometer line, beside the routed encoder, which now loads those lines itself. At tt the extra 68 fF costs about 0.02 mW (68 fF × (1.8 V)² × 100 MHz), under 1% of the power figure, and the thermometer lines' share is smaller still. The core is left as it is.
+- **Power-down share and the Liberty.** adc_powerdown reads 9.92 µA at ff_hot with the routed encoder against 9.86 µA with the RTL. A scratch copy of the bench that feeds the encoder from a supply of its own gives the encoder 24.6 nA, and the rest of the rise (35 nA) is drawn by the core. Its latch states in power-down were not saved in the run with the RTL (therm14 was high and therm0 and therm7 low in this one), so the cause of that part is open. The encoder alone, with pd high and its inputs all low or all high, leaks 23 and 25 nA. The ff_100C_1v95 Liberty's cell_leakage_power adds up to 2.28 µW, about 1.2 µA, for the same cells, fifty times the transistors' figure. The kit's cell SPICE gives no junction areas, so drain-junction leakage is missing from the simulated figure, though that alone does not explain the gap. The pd_current row holds with 0.08 µA to spare, and a larger encoder leakage would miss it.
+- **Benches slower with the encoder on transistors.** adc_dynamic took 920 s of analysis at tt against 273 s with the RTL, and adc_powerdown at ff_hot took about 240 s against 76 s. adc_dynamic's time-out is now 45 minutes.
+
 ## Benches
 
 - **Ramp that stopped short of code 15 (R14).** The ramp ran from 0.675 to 1.525 V, so where the top transition lay above 1.525 V code 15 never came and code 14 held the rest of the record. The histogram still gave a DNL figure (0.48 LSB at ss_cold, sample 3). The ramp now runs from 0.6 to 1.6 V (2 LSB past each end, 400 conversions at 20 per LSB), a record without code 0 or code 15 gives no DNL and fails, and the resolution of the figure (one conversion per code, 0.05 LSB) is printed beside it as dnl_resolution_lsb. The known-answer test that expected a DNL from a record without code 15 now expects none, for either end code. post's one handler for MeasureError, OSError and ValueError became two, so that a MeasureError still prints the figures measured before it (missing_codes), and every error still fails the post. The ramp was later cut to 12 conversions per LSB inside the range (below).
