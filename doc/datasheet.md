@@ -99,7 +99,7 @@ The converter reads 24.4 dB SNDR from 64 coherent conversions of a full-scale 48
 
 Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone. At tt the converter draws 2.79 mW with the routed encoder, 2.52 mW from vdd and 0.27 mW in the ladder. The encoder's share is 0.28 mW (2.52 mW without it, same bench and corner), of which 0.13 mW is its clock tree and flip-flops with the thermometer lines still. The other corners (2.01 mW at ss_cold, 2.11 mW at ss_hot and 3.33 mW at ff_hot) are from the CI run without the encoder. One extracted slice draws 1417 fJ a conversion with its clock pins, 136 fJ of it through the pins (cmp_energy, tt, vin ±25 mV about the 1.1 V tap, `signoff sim benches/checks.toml cmp_energy --corner tt`), against 851 fJ on the schematic before the compensation was resized, and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks).
 
-The power-down current reaches 9.92 µA at ff_hot with the routed encoder, close to its 10 µA limit (adc_powerdown, `signoff sim signoff/gabrine.toml adc_powerdown --corner ff_hot`, pin clock running), and 9.86 µA with the RTL. The encoder itself leaks 24.6 nA there (design notes, Encoder). The other corners drew 15 to 93 nA without the encoder (CI run) and were not run again. The first cut drew 3.9 µA there. How the present figure splits between the slices, the ladder and the clock block was not measured (the clock block leaks 18.9 nA at ff_hot, chk_clock).
+The power-down current reaches 9.92 µA at ff_hot with the routed encoder, close to its 10 µA limit (adc_powerdown, `signoff sim signoff/gabrine.toml adc_powerdown --corner ff_hot`, pin clock running), and 9.86 µA with the RTL. The encoder itself leaks 24.6 nA there (design notes, Encoder). With the encoder the other corners draw 57 nA at tt, 114 nA at ss_hot and 14 nA at ss_cold (sim at the three corners), against 15 to 93 nA without it (CI run). The first cut drew 3.9 µA there. How the present figure splits between the slices, the ladder and the clock block was not measured (the clock block leaks 18.9 nA at ff_hot, chk_clock).
 
 ## Encoder
 
