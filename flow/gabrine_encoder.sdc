@@ -14,9 +14,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $therm
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports pd]
 set_load 0.01 $code
 
-# the SR latches settle within 2.5 ns of the rising edge and hold until the next decision,
-# and the falling edge captures them
-set_input_delay -clock clk_logic -max 2.5 $therm
+# the drawn slice's latch settles 4.2 ns after the rising edge at 5 mV and ss_cold, later than
+# the 2.5 ns that the comparator is meant to reach, and holds until the next decision;
+# the falling edge captures it
+set_input_delay -clock clk_logic -max 4.2 $therm
 set_input_delay -clock clk_logic -min 0.0 $therm
 
 # the codes leave the macro registered, half a period is left to the reader
