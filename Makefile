@@ -5,19 +5,22 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 COSIM := build/rtl/gabrine_encoder_cosim.vvp
 REPLAY := build/rtl/gabrine_encoder_replay.vvp
+MODEL := build/model/gabrine_model_bench
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 # benches' post scripts call python3, which must be the project's environment
 RUN := env PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 JOBS ?= 3
 
-.PHONY: all netlist rtl layout venv test signoff check demo checks crossings fine-ramp clean
+.PHONY: all netlist rtl model layout venv test signoff check demo checks crossings fine-ramp clean
 
-all: netlist rtl layout
+all: netlist rtl model layout
 
 rtl: $(COSIM) $(REPLAY)
 
 netlist: $(NETLISTS)
+
+model: $(MODEL)
 
 # xschem exits 0 on a missing symbol, so the subckt line is checked too
 build/netlist/%.spice: analog/%.sch
@@ -46,6 +49,14 @@ $(COSIM): rtl/gabrine_encoder_cosim.sv rtl/gabrine_encoder.sv
 $(REPLAY): rtl/gabrine_encoder_replay.sv rtl/gabrine_encoder.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# the model's benches run this image with their own parameter files
+$(MODEL): model/gabrine_model_bench.sv model/gabrine_model.sv rtl/gabrine_encoder.sv
+	@mkdir -p build/model
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-BLKSEQ -Wno-PROCASSINIT -O2 \
+		--top-module gabrine_model_bench --Mdir build/model/obj -o gabrine_model_bench $^ > build/model/verilator.log 2>&1 \
+		|| { cat build/model/verilator.log; exit 1; }
+	cp build/model/obj/gabrine_model_bench $@
 
 venv: $(VENV)/installed
 
