@@ -5,12 +5,12 @@ import pathlib
 import subprocess
 
 SLICES = 15
+POINTS = 18
 PHASES = ("edge", "integrate", "decide", "reset")
-CHARGE_TERMS = ("mid", "step", "knee", "slope")
-SLICE_KEYS = (("tap", "offset", "release", "aperture", "t0", "tau", "gain")
-              + tuple(f"{phase}_{term}" for phase in PHASES for term in CHARGE_TERMS)
-              + ("input_capacitance",))
-GLOBAL_KEYS = ("vdd", "rsource", "bus_capacitance", "decide_span", "reset_span")
+TABLES = ("overdrive",) + tuple(f"{phase}_charge" for phase in PHASES) + ("decision_time",)
+SLICE_KEYS = (("tap", "offset", "release", "aperture", "t0", "tau", "gain", "input_capacitance")
+              + tuple(f"{table}_{point}" for table in TABLES for point in range(1, POINTS + 1)))
+GLOBAL_KEYS = ("vdd", "rsource", "bus_capacitance", "integrate_span", "decide_span", "reset_span")
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "build" / "model" / "gabrine_model_bench"

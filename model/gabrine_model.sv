@@ -14,23 +14,32 @@ module gabrine_model (
     localparam real STEP = 10.0;
 
     // per-slice keys and global keys, all in SI units in the file
-    localparam int SLICE_KEYS = 24;
+    localparam int POINTS = 18;
+    localparam int SLICE_KEYS = 9;
     localparam string SLICE_KEY[SLICE_KEYS] = '{
-        "tap", "offset", "release", "aperture", "t0", "tau", "gain",
-        "edge_mid", "edge_step", "edge_knee", "edge_slope",
-        "integrate_mid", "integrate_step", "integrate_knee", "integrate_slope",
-        "decide_mid", "decide_step", "decide_knee", "decide_slope",
-        "reset_mid", "reset_step", "reset_knee", "reset_slope", "input_capacitance"};
-    localparam int GLOBAL_KEYS = 5;
+        "tap", "offset", "release", "aperture", "t0", "tau", "gain", "input_capacitance", "overdrive"};
+    localparam int TABLE_KEYS = 5;
+    localparam string TABLE_KEY[TABLE_KEYS] = '{"edge_charge", "integrate_charge", "decide_charge", "reset_charge",
+                                                "decision_time"};
+    localparam int GLOBAL_KEYS = 6;
     localparam string GLOBAL_KEY[GLOBAL_KEYS] = '{
-        "vdd", "rsource", "bus_capacitance", "decide_span", "reset_span"};
+        "vdd", "rsource", "bus_capacitance", "integrate_span", "decide_span", "reset_span"};
 
     real value[string];
 
     // parameter file
+    // overdrive and the charge tables carry their point as a suffix, overdrive_1 to overdrive_18
+    function automatic string table_key(string key, int point);
+        return $sformatf("%s_%0d", key, point);
+    endfunction
+
     function automatic bit known_key(string key, bit indexed);
         if (indexed) begin
-            foreach (SLICE_KEY[i]) if (SLICE_KEY[i] == key) return 1;
+            foreach (SLICE_KEY[i]) if (SLICE_KEY[i] == key && key != "overdrive") return 1;
+            for (int m = 1; m <= POINTS; m++) begin
+                if (key == table_key("overdrive", m)) return 1;
+                foreach (TABLE_KEY[i]) if (key == table_key(TABLE_KEY[i], m)) return 1;
+            end
         end else begin
             foreach (GLOBAL_KEY[i]) if (GLOBAL_KEY[i] == key) return 1;
         end
@@ -122,20 +131,29 @@ module gabrine_model (
 
         foreach (GLOBAL_KEY[i])
             if (!value.exists(GLOBAL_KEY[i])) $fatal(1, "gabrine_model: %s: no %s", path, GLOBAL_KEY[i]);
-        foreach (SLICE_KEY[i])
-            for (int k = 1; k <= SLICES; k++)
-                if (!value.exists(slot(SLICE_KEY[i], k)))
+        for (int k = 1; k <= SLICES; k++) begin
+            foreach (SLICE_KEY[i])
+                if (SLICE_KEY[i] != "overdrive" && !value.exists(slot(SLICE_KEY[i], k)))
                     $fatal(1, "gabrine_model: %s: no %s %0d", path, SLICE_KEY[i], k);
+            for (int m = 1; m <= POINTS; m++) begin
+                if (!value.exists(slot(table_key("overdrive", m), k)))
+                    $fatal(1, "gabrine_model: %s: no overdrive_%0d %0d", path, m, k);
+                foreach (TABLE_KEY[i])
+                    if (!value.exists(slot(table_key(TABLE_KEY[i], m), k)))
+                        $fatal(1, "gabrine_model: %s: no %s_%0d %0d", path, TABLE_KEY[i], m, k);
+            end
+        end
     endtask
 
     // parameters in SI units, copied out of the file once
     localparam int EDGE = 0, INTEGRATE = 1, DECIDE = 2, RESET = 3;
-    localparam string PHASE[4] = '{"edge", "integrate", "decide", "reset"};
 
-    real vdd, resistance, capacitance, decide_span, reset_span;
+    real vdd, resistance, capacitance, integrate_span, decide_span, reset_span;
     real tap[1:SLICES], offset[1:SLICES], t0[1:SLICES], tau[1:SLICES], gain[1:SLICES];
     real release_at[1:SLICES], aperture[1:SLICES];
-    real charge_mid[4][1:SLICES], charge_step[4][1:SLICES], charge_knee[4][1:SLICES], charge_slope[4][1:SLICES];
+    real overdrive_at[1:SLICES][1:POINTS];
+    real charge_at[4][1:SLICES][1:POINTS];
+    real decision_at[1:SLICES][1:POINTS];
 
     function automatic real p(string key, int k);
         return value[slot(key, k)];
@@ -146,6 +164,7 @@ module gabrine_model (
         vdd         = value["vdd"];
         resistance  = value["rsource"];
         capacitance = value["bus_capacitance"];
+        integrate_span = 1e12 * value["integrate_span"];
         decide_span = 1e12 * value["decide_span"];
         reset_span  = 1e12 * value["reset_span"];
         for (int k = 1; k <= SLICES; k++) begin
@@ -157,23 +176,32 @@ module gabrine_model (
             release_at[k]  = 1e12 * p("release", k);
             aperture[k] = 1e12 * p("aperture", k);
             capacitance += p("input_capacitance", k);
-            if (aperture[k] < release_at[k] + STEP)
-                $fatal(1, "gabrine_model: aperture %0d ends within a step of its release", k);
-            for (int phase = 0; phase < 4; phase++) begin
-                charge_mid[phase][k]   = p({PHASE[phase], "_mid"}, k);
-                charge_step[phase][k]  = p({PHASE[phase], "_step"}, k);
-                charge_knee[phase][k]  = p({PHASE[phase], "_knee"}, k);
-                charge_slope[phase][k] = p({PHASE[phase], "_slope"}, k);
-                if (charge_knee[phase][k] <= 0.0)
-                    $fatal(1, "gabrine_model: %s_knee %0d must be positive", PHASE[phase], k);
+            if (aperture[k] <= 0.0)
+                $fatal(1, "gabrine_model: aperture %0d must be after the edge", k);
+            for (int m = 1; m <= POINTS; m++) begin
+                overdrive_at[k][m] = p(table_key("overdrive", m), k);
+                if (m > 1 && overdrive_at[k][m] < overdrive_at[k][m - 1])
+                    $fatal(1, "gabrine_model: overdrive_%0d %0d falls below the point before it", m, k);
+                for (int phase = 0; phase < 4; phase++)
+                    charge_at[phase][k][m] = p(table_key(TABLE_KEY[phase], m), k);
+                decision_at[k][m] = 1e12 * p(table_key("decision_time", m), k);
             end
         end
     endtask
 
-    // charge drawn from vin in one phase against the slice's own overdrive (C)
+    // a slice's table against its own overdrive, interpolated linearly and held beyond its ends
+    function automatic real lookup(int k, real overdrive, real values[1:POINTS]);
+        if (overdrive <= overdrive_at[k][1]) return values[1];
+        for (int m = 2; m <= POINTS; m++)
+            if (overdrive < overdrive_at[k][m])
+                return values[m - 1] + (values[m] - values[m - 1])
+                     * (overdrive - overdrive_at[k][m - 1]) / (overdrive_at[k][m] - overdrive_at[k][m - 1]);
+        return values[POINTS];
+    endfunction
+
+    // charge drawn from vin in one phase (C)
     function automatic real charge(int phase, int k, real overdrive);
-        return charge_mid[phase][k] + charge_step[phase][k] * $tanh(overdrive / charge_knee[phase][k])
-             + charge_slope[phase][k] * overdrive;
+        return lookup(k, overdrive, charge_at[phase][k]);
     endfunction
 
     // regeneration law, pin clock edge to the latch output (ps)
@@ -216,8 +244,8 @@ module gabrine_model (
 
     real edge_overdrive[1:SLICES];
     real decided_overdrive[1:SLICES];
-    real aperture_sum[1:SLICES];
-    int  aperture_steps[1:SLICES];
+    real integrate_start[1:SLICES];
+    real integrate_end[1:SLICES];
     real decide_end[1:SLICES];
     bit  decided[1:SLICES];
 
@@ -227,16 +255,25 @@ module gabrine_model (
     end
 
     always @(posedge clk_gated) begin
+        real expected;
         edge_time = $realtime;
         converting = 1;
         started = 1;
         for (int k = 1; k <= SLICES; k++) begin
-            edge_overdrive[k] = vbus - tap[k];
+            edge_overdrive[k] = vbus - tap[k] - offset[k];
             decided_overdrive[k] = edge_overdrive[k];
-            aperture_sum[k] = 0.0;
-            aperture_steps[k] = 0;
-            decide_end[k] = aperture[k] + decide_span;
             decided[k] = 0;
+
+            // the charge windows follow the decision time measured at the edge's overdrive
+            expected = lookup(k, edge_overdrive[k], decision_at[k]);
+            integrate_end[k] = expected;
+            if (integrate_end[k] < release_at[k] + STEP) integrate_end[k] = release_at[k] + STEP;
+            if (integrate_end[k] > high_time - STEP) integrate_end[k] = high_time - STEP;
+            integrate_start[k] = integrate_end[k] - integrate_span;
+            if (integrate_start[k] < release_at[k]) integrate_start[k] = release_at[k];
+            decide_end[k] = expected + decide_span;
+            if (decide_end[k] > high_time) decide_end[k] = high_time;
+            if (decide_end[k] < integrate_end[k] + STEP) decide_end[k] = integrate_end[k] + STEP;
         end
     end
 
@@ -251,10 +288,12 @@ module gabrine_model (
         if (converting) begin
             if (since_edge < release_at[k])
                 return charge(EDGE, k, edge_overdrive[k]) / (release_at[k] * 1e-12);
-            if (since_edge < aperture[k])
-                return charge(INTEGRATE, k, edge_overdrive[k]) / ((aperture[k] - release_at[k]) * 1e-12);
+            if (since_edge < integrate_start[k])
+                return 0.0;
+            if (since_edge < integrate_end[k])
+                return charge(INTEGRATE, k, edge_overdrive[k]) / ((integrate_end[k] - integrate_start[k]) * 1e-12);
             if (since_edge < decide_end[k])
-                return charge(DECIDE, k, decided_overdrive[k]) / ((decide_end[k] - aperture[k]) * 1e-12);
+                return charge(DECIDE, k, edge_overdrive[k]) / ((decide_end[k] - integrate_end[k]) * 1e-12);
             return 0.0;
         end
         if (since_fall < reset_span)
@@ -263,7 +302,7 @@ module gabrine_model (
     endfunction
 
     // vin bus: the source through rsource into the bus capacitance, less what the slices draw;
-    // each slice decides on the bus averaged over its aperture, from release to the end of integration
+    // each slice decides on the bus at its own aperture time
     initial begin
         real decay, current, since_edge, since_fall, decision;
         // half a step off the clock's grid, so no step meets an edge
@@ -280,18 +319,11 @@ module gabrine_model (
 
             if (converting)
                 for (int k = 1; k <= SLICES; k++) begin
-                    if (decided[k] || since_edge <= release_at[k]) continue;
-                    aperture_sum[k] += vbus - tap[k] - offset[k];
-                    aperture_steps[k]++;
-                    if (since_edge + STEP > aperture[k]) begin
-                        decided[k] = 1;
-                        decided_overdrive[k] = aperture_sum[k] / aperture_steps[k];
-                        decision = decision_time(k, decided_overdrive[k]);
-                        decide_end[k] = decision + decide_span;
-                        if (decide_end[k] > high_time) decide_end[k] = high_time;
-                        if (decide_end[k] < aperture[k] + STEP) decide_end[k] = aperture[k] + STEP;
-                        if (decision < high_time) settle(k, decision - since_edge, decided_overdrive[k] > 0.0);
-                    end
+                    if (decided[k] || since_edge + STEP / 2.0 < aperture[k]) continue;
+                    decided[k] = 1;
+                    decided_overdrive[k] = vbus - tap[k] - offset[k];
+                    decision = decision_time(k, decided_overdrive[k]);
+                    if (decision < high_time) settle(k, decision - since_edge, decided_overdrive[k] > 0.0);
                 end
         end
     end

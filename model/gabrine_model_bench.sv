@@ -58,6 +58,20 @@ module gabrine_model_bench;
 
     always #(period / 2.0) clk = !clk;
 
+    // the vin bus against time, with +trace=FILE
+    initial begin
+        string trace_path;
+        int trace;
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace = $fopen(trace_path, "w");
+            if (trace == 0) $fatal(1, "bench: cannot write %s", trace_path);
+            forever begin
+                #(20.0);
+                $fdisplay(trace, "%.1f %.6f %.6f", $realtime, vin, model.vbus);
+            end
+        end
+    end
+
     initial begin
         int n;
         #0;

@@ -7,7 +7,7 @@ from gabrine.model import ModelError, parse_conversions, read_params, write_para
 
 
 def ideal_params():
-    params = {"vdd": 1.8, "rsource": 200.0, "bus_capacitance": 45e-15, "decide_span": 0.3e-9, "reset_span": 2.5e-9}
+    params = {"vdd": 1.8, "rsource": 200.0, "bus_capacitance": 45e-15, "integrate_span": 0.5e-9, "decide_span": 0.3e-9, "reset_span": 2.5e-9}
     for key in model.SLICE_KEYS:
         params[key] = [0.0] * model.SLICES
     params["tap"] = [0.7 + 0.05 * k for k in range(1, 16)]
@@ -17,8 +17,15 @@ def ideal_params():
     params["tau"] = [0.1e-9] * 15
     params["gain"] = [5.0] * 15
     params["input_capacitance"] = [20e-15] * 15
-    for phase in model.PHASES:
-        params[f"{phase}_knee"] = [0.02] * 15
+    for point in range(1, model.POINTS + 1):
+        params[f"overdrive_{point}"] = [-0.5 + point * 0.05] * 15
+        params[f"decision_time_{point}"] = [1.5e-9] * 15
+    return params
+
+
+def with_charge(params, phase, charge):
+    for point in range(1, model.POINTS + 1):
+        params[f"{phase}_charge_{point}"] = [charge] * 15
     return params
 
 
@@ -84,11 +91,12 @@ def test_offset_moves_its_own_transition(tmp_path):
 @pytest.mark.parametrize("charge, codes", [(0.0, [8, 8]), (20e-15, [7, 8])])
 def test_charge_before_the_aperture_lowers_the_input(tmp_path, charge, codes):
     # 300 fC over 0.5 ns through 200 ohm holds the 345 fF bus 120 mV low at release, and that
-    # decays with 69 ps, so the 0.7 ns aperture reads the input about 12 mV low
+    # decays with 69 ps, so an aperture 0.1 ns later reads the input about 28 mV low
     params = ideal_params()
-    params["edge_mid"] = [charge] * 15
+    params["aperture"] = [0.6e-9] * 15
+    with_charge(params, "edge", charge)
     write_params(tmp_path / "a.params", params)
-    (tmp_path / "levels").write_text("1.105\n1.120\n")
+    (tmp_path / "levels").write_text("1.120\n1.140\n")
     pairs = model.run(tmp_path / "a.params", f"+levels={tmp_path / 'levels'}")
     assert [code for _, code in pairs] == codes
 
