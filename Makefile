@@ -65,7 +65,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-test: venv rtl
+test: venv rtl model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; a failing one fails the target after the rest have run

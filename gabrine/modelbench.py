@@ -140,7 +140,7 @@ def characterise(corner, pool, extra=None):
               "decide_span": float(np.median([p["decide_span"] for p in per_slice])),
               "reset_span": float(np.median([p["reset_span"] for p in per_slice])),
               "tap": taps, "offset": [t - v for t, v in zip(transitions, taps)],
-              "aperture": [a + modeldecks.APERTURE_LAG for a in found]}
+              "aperture": [a + finest / 2 + modeldecks.APERTURE_LAG for a in found]}
     for key in model.SLICE_KEYS:
         if key not in params:
             params[key] = [p[key] for p in per_slice]

@@ -8,18 +8,19 @@ OFFSET_BITS = 7
 OFFSET_SETTLE = 5
 
 # aperture search: the input steps from APERTURE_STEP above to below the transition at trial
-# times of 0 to 2*APERTURE_SPAN after the pin edge; the step's 50 ps pole delays it by APERTURE_LAG
+# times of 0 to 2*APERTURE_SPAN after the pin edge, finest step APERTURE_SPAN*2**(1-APERTURE_BITS);
+# the step's 50 ps pole delays it by APERTURE_LAG
 APERTURE_STEP = 0.005
 APERTURE_SPAN = 2e-9
-APERTURE_BITS = 6
+APERTURE_BITS = 7
 APERTURE_LAG = 50e-12 * 0.6931
 
 # drive of the fifteen independent slices; the model itself sums their charge through the source
 DRIVE_OHMS = 10
 
 # overdrives about each slice's own transition, alternating so that the latch toggles every cycle
-OVERDRIVES = (0.002, -0.002, 0.005, -0.005, 0.01, -0.01, 0.02, -0.02, 0.05, -0.05, 0.1, -0.1,
-              0.2, -0.2, 0.4, -0.4, 0.7, -0.7)
+OVERDRIVES = (0.004, -0.004, 0.008, -0.008, 0.015, -0.015, 0.03, -0.03, 0.06, -0.06, 0.12, -0.12,
+              0.25, -0.25, 0.45, -0.45, 0.7, -0.7)
 SLICE_SETTLE = 4
 INPUT_RANGE = (0.55, 1.65)
 

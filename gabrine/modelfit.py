@@ -88,29 +88,30 @@ def slice_cycles(raw, k, levels, centre, period, vdd, first):
         release = crossing(time, release_node, half, edge, rising=True, stop=fall)
         if release is None:
             raise FitError(f"slice {k}, cycle {cycle}: the precharge is never released")
-        integrated = crossing(time, floor, half, release, rising=False, stop=fall)
-        if integrated is None:
-            raise FitError(f"slice {k}, cycle {cycle}: fn and fp never fall")
-        decided = crossing(time, q, half, edge, stop=fall)
+        # far below its transition the pair can stay off, and fn and fp stay high
+        integrated = crossing(time, floor, half, release, rising=False, stop=step)
+        # the slice resets a clock-tree delay after the pin's falling edge, so a slow decision can
+        # still reach the latch a little after that edge
+        decided = crossing(time, q, half, edge, stop=min(step, fall + 1.5e-9))
         if decided is None:
-            raise FitError(f"slice {k}, cycle {cycle}: no decision before the falling edge")
-        split = abs(float(np.interp(integrated, time, fn) - np.interp(integrated, time, fp)))
+            raise FitError(f"slice {k}, cycle {cycle}: no decision")
+        closed = max(fall, decided + 0.5e-9)
+        split = None if integrated is None else abs(float(np.interp(integrated, time, fn) - np.interp(integrated, time, fp)))
         overdrive = levels[cycle] - centre
-        spread = charge_spread(time, current, decided, min(fall, decided + 1e-9)) - decided
+        spread = charge_spread(time, current, decided, min(closed, decided + 1e-9)) - decided
         lead = decided - charge_spread(time, current, release, max(decided, release + 1e-12), share=0.1)
         cycles.append({
             "overdrive": overdrive,
             "release": release - edge,
-            "aperture": integrated - edge,
             "delay": decided - edge,
             "split": split,
             "spread": spread,
             "lead": lead,
             "edge": charge_between(time, current, edge, release),
             "integrate": charge_between(time, current, release, max(decided, release + 1e-12)),
-            "decide": charge_between(time, current, max(decided, release + 1e-12), fall),
-            "reset": charge_between(time, current, fall, step),
-            "reset_span": step - fall,
+            "decide": charge_between(time, current, max(decided, release + 1e-12), closed),
+            "reset": charge_between(time, current, closed, step),
+            "reset_span": step - closed,
             "input": (charge_between(time, current, step, step + 1.5e-9) / (levels[cycle + 1] - levels[cycle])
                       if cycle + 1 < len(levels) and abs(levels[cycle + 1] - levels[cycle]) > 0.1 else None),
         })
@@ -129,7 +130,7 @@ def charge_tables(cycles):
     return tables
 
 
-def slice_params(cycles, vdd, small=0.003, regeneration=(0.0015, 0.025)):
+def slice_params(cycles, vdd, small=0.005, regeneration=(0.003, 0.025)):
     """One slice's parameters from its cycles.
 
     The gain is the first stage's split at the end of its integration over the overdrive, at the
@@ -140,6 +141,8 @@ def slice_params(cycles, vdd, small=0.003, regeneration=(0.0015, 0.025)):
         raise FitError("no cycle near the transition")
     timed = [c for c in cycles if regeneration[0] <= abs(c["overdrive"]) <= regeneration[1]]
     release = float(np.median([c["release"] for c in cycles]))
+    if any(c["split"] is None for c in near):
+        raise FitError("fn and fp never fall near the transition")
     gain = float(np.median([c["split"] / abs(c["overdrive"]) for c in near]))
     t0, tau = fit_regeneration([c["overdrive"] for c in timed], [c["delay"] for c in timed], vdd, gain)
     params = {"release": release, "gain": gain, "t0": t0, "tau": tau}

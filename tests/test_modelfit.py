@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gabrine.modelbench import BenchError, staircase_transitions
-from gabrine.modelfit import FitError, charge_between, charge_tables, crossing, fit_regeneration
+from gabrine.modelfit import FitError, charge_between, charge_spread, charge_tables, crossing, fit_regeneration
 from gabrine.spiceraw import RawError, read_raw
 
 OVERDRIVES = np.array([0.002, -0.002, 0.005, -0.005, 0.01, -0.01, 0.02, -0.02, 0.05, -0.05, 0.1, -0.1,
@@ -27,6 +27,15 @@ def test_charge_between_a_known_pulse():
     assert charge_between(time, current, 1.5e-9, 4e-9) == pytest.approx(0.5e-12, rel=1e-2)
     with pytest.raises(FitError):
         charge_between(time, current, 2e-9, 1e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_charge_spread_finds_the_late_packet(sign):
+    # 1 fC at 1 ns and 9 fC at 2 ns: 90% of the charge is in by 2 ns, 10% by 1 ns
+    time = np.linspace(0, 3e-9, 3001)
+    current = sign * (np.where(np.abs(time - 1e-9) < 0.05e-9, 1e-5, 0.0) + np.where(np.abs(time - 2e-9) < 0.05e-9, 9e-5, 0.0))
+    assert charge_spread(time, current, 0, 3e-9) == pytest.approx(2.04e-9, abs=0.02e-9)
+    assert charge_spread(time, current, 0, 3e-9, share=0.1) == pytest.approx(1.05e-9, abs=0.02e-9)
 
 
 def test_charge_tables_sort_by_overdrive():
