@@ -201,8 +201,8 @@ def slice_deck(header, netlist, centres, raw):
                   f"vmeter_{k} meter_{k} vin{k} 0",
                   f"xslice{k} vin{k} tap{k} clk{k} clkb{k} q{k} vdd 0 gabrine_slice",
                   f"cq{k} q{k} 0 9.5f"]
-        saves += [f"i(vmeter_{k})", f"v(vin{k})", f"v(q{k})", f"v(clk{k})", f"v(xslice{k}.xcomparator_clkd)",
-                  f"v(xslice{k}.xcomparator_fn)", f"v(xslice{k}.xcomparator_fp)"]
+        saves += [f"i(vmeter_{k})", f"v(q{k})", f"v(xslice{k}.outp)", f"v(xslice{k}.outn)",
+                  f"v(xslice{k}.xcomparator_clkd)", f"v(xslice{k}.xcomparator_fn)", f"v(xslice{k}.xcomparator_fp)"]
     lines += ["", ".options klu", ".save " + " ".join(saves), f".tran 100p {{{cycles + 0.5}*period}} 0 200p", "",
               ".control", "set filetype=binary", "run", f"write {raw}", "quit", ".endc", ".end\n"]
     return "\n".join(lines)

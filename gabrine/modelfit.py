@@ -75,6 +75,7 @@ def slice_cycles(raw, k, levels, centre, period, vdd, first):
     fn = raw[f"v(xslice{k}.xcomparator_fn)"]
     fp = raw[f"v(xslice{k}.xcomparator_fp)"]
     q = raw[f"v(q{k})"]
+    outputs = (raw[f"v(xslice{k}.outp)"], raw[f"v(xslice{k}.outn)"])
     floor = np.minimum(fn, fp)
     half = vdd / 2
     cycles = []
@@ -91,10 +92,16 @@ def slice_cycles(raw, k, levels, centre, period, vdd, first):
         # far below its transition the pair can stay off, and fn and fp stay high
         integrated = crossing(time, floor, half, release, rising=False, stop=step)
         # the slice resets a clock-tree delay after the pin's falling edge, so a slow decision can
-        # still reach the latch a little after that edge
-        decided = crossing(time, q, half, edge, stop=min(step, fall + 1.5e-9))
-        if decided is None:
+        # still come a little after that edge. The comparator's outputs rise on every decision,
+        # the latch output only when the decision differs from the last one.
+        late = min(step, fall + 1.5e-9)
+        rises = [crossing(time, output, half, edge, rising=True, stop=late) for output in outputs]
+        rises = [rise for rise in rises if rise is not None]
+        if not rises:
             raise FitError(f"slice {k}, cycle {cycle}: no decision")
+        decided = min(rises)
+        latched = crossing(time, q, half, edge, stop=late)
+        high = bool(np.interp(step, time, q) > half)
         closed = max(fall, decided + 0.5e-9)
         split = None if integrated is None else abs(float(np.interp(integrated, time, fn) - np.interp(integrated, time, fp)))
         overdrive = levels[cycle] - centre
@@ -104,6 +111,8 @@ def slice_cycles(raw, k, levels, centre, period, vdd, first):
             "overdrive": overdrive,
             "release": release - edge,
             "delay": decided - edge,
+            "latch": None if latched is None else latched - decided,
+            "high": high,
             "split": split,
             "spread": spread,
             "lead": lead,
@@ -139,7 +148,15 @@ def slice_params(cycles, vdd, small=0.005, regeneration=(0.003, 0.025)):
     near = [c for c in cycles if abs(c["overdrive"]) <= small]
     if not near:
         raise FitError("no cycle near the transition")
-    timed = [c for c in cycles if regeneration[0] <= abs(c["overdrive"]) <= regeneration[1]]
+    # a decision against its overdrive's sign, which history can give at ss_cold, is left out
+    timed = [c for c in cycles if regeneration[0] <= abs(c["overdrive"]) <= regeneration[1]
+             and c["high"] == (c["overdrive"] > 0)]
+    latches = [c["latch"] for c in cycles if c["latch"] is not None]
+    if not latches:
+        raise FitError("the latch output never moves")
+    latch = float(np.median(latches))
+    for c in cycles:
+        c["delay"] += latch
     release = float(np.median([c["release"] for c in cycles]))
     if any(c["split"] is None for c in near):
         raise FitError("fn and fp never fall near the transition")

@@ -10,7 +10,7 @@ module gabrine_model (
 
     localparam int SLICES = 15;
 
-    // bus integration step, a tenth of the source and bus time constant
+    // bus integration step, well under the source and bus time constant (about 140 ps)
     localparam real STEP = 10.0;
 
     // per-slice keys and global keys, all in SI units in the file
