@@ -247,7 +247,7 @@ def main(argv):
         corner.folder.mkdir(parents=True, exist_ok=True)
         (corner.folder / ".spiceinit").write_text(SPICEINIT)
         # the transistor core runs beside the block decks; the other benches run their decks in turn
-        workers = 3 if argv[0] == "match" else 1
+        workers = 2 if argv[0] == "match" else 1
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             figures = BENCHES[argv[0]](corner, pool)
     except (BenchError, model.ModelError, modelfit.FitError, measure.MeasureError, spiceraw.RawError,

@@ -35,8 +35,10 @@ The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and
 | wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup, CI run | met |
 | pd_current, clock running | 10 µA | 9.86 µA, analog blocks only | ff_hot | adc_powerdown, CI run | met |
 | transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
-| model_agreement | 0.2 LSB | not built | tt | model_match | pending |
-| sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
+| model_agreement | 0.2 LSB | 0.114 LSB (tap 12), model | tt | model_match, sim after the CI run | met |
+| sndr (stretch, model) | 24 dB | 23.37 dB (23.37 to 23.88 dB), model | tt, 4 mismatch samples | model_tone, sim after the CI run | missed, gates nothing |
+| model_dnl (project row) | 0.5 LSB | 0.27 LSB at tt (0.18 to 0.27), model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | see doc/model.md |
+| model_missing_codes (project row) | 0 | 0 at tt, model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | see doc/model.md |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
 
@@ -62,12 +64,13 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | Folder | Contents |
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
+| model/ | The real-number model of the converter and its Verilator testbench (doc/model.md) |
 | rtl/ | The encoder, its d_cosim wrapper and the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup |
 | layout/ | The Magic script that draws gabrine_slice |
 | benches/ | ngspice decks, one per bench, the scripts that type out the regular ones (slice_fixture, adc_transitions), and the configurations of the runs outside CI (checks.toml, fine_ramp.toml) |
 | gabrine/ | Python stimulus, measurements and the benches' post-processing |
 | tests/ | pytest known-answer tests, with cases/ and faults/ |
 | signoff/ | The sign-off configurations (the converter, and the drawn slice of kind analog), the copy of the locked limits and the pending list |
-| doc/ | Datasheet, crossings, design review table, design notes, the slice's layout plot and the script that draws it |
+| doc/ | Datasheet, model reference, crossings, design review table, design notes, the slice's layout plot and the script that draws it |
 
 Python packages come from requirements.txt: numpy, scipy, pytest and matplotlib, all served as named.

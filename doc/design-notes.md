@@ -81,7 +81,9 @@ The notes below compare the model's transitions with the whole core's at tt, no 
 
 - **The slices' currents add up on the bus.** The input currents of the fifteen independent slices, each measured with its input held through 10 Ω at the overdrive it sees in the core, were summed and passed through 200 Ω and the bus capacitance (45 fF of wire and 15 x 45 fF of inputs). The result followed the core's vin within a few mV at the levels of taps 1, 8 and 15, including the 33 to 49 mV dip 0.5 ns after the pin edge and the 20 mV rise at 2.2 ns at tap 15. A model that sums per-slice charge through the source is therefore sound, and its errors lie in how it places and weighs the charge.
 - **A smooth charge law misses the slices near their own transition.** A tanh law with a linear term, fitted to each phase's charge against overdrive, left errors of 3.7 to 5.3 fC in the integrate phase, because a slice near its threshold draws 10 to 20 fC while it integrates and a far one 2 to 5 fC. The model now holds each phase's charge at the 18 measured overdrives and interpolates. With phase windows that ended at the fn/fp crossing the model's bus came 0.2 to 0.4 ns early against the core, since the compensation returns its charge just after the latch output moves. The decide phase now starts at the measured decision time at each overdrive, and the integrate charge is placed in the stretch before it.
-- **The top slices read their input before the precharge release.** With each slice deciding on the bus averaged from its release (1.53 ns after the pin edge at taps 9 to 15) to the end of its integration, the model put tap 15 at -8.9 mV against the core's +7.0 mV. A search for the time at which a 5 mV step across the transition stops being read (apertures deck) puts the aperture at 1.28 to 1.47 ns at tt, before the release of the top slices, where the pair's drains are still clamped and the bus is still low after the clock-edge dip. With that aperture the model follows the core's sign at every tap. The largest difference was 0.209 LSB at tap 12 (model +8.9 mV, core -1.6 mV) with the aperture on a 62.5 ps grid (`signoff sim signoff/gabrine.toml model_match --corner tt`), against 0.2 LSB for model_agreement.
+- **The top slices read their input before the precharge release.** With each slice deciding on the bus averaged from its release (1.53 ns after the pin edge at taps 9 to 15) to the end of its integration, the model put tap 15 at -8.9 mV against the core's +7.0 mV. A search for the time at which a 5 mV step across the transition stops being read (apertures deck) puts the aperture at 1.28 to 1.47 ns at tt, before the release of the top slices, where the pair's drains are still clamped and the bus is still low after the clock-edge dip. With that aperture the model follows the core's sign at every tap. The largest difference was 0.209 LSB at tap 12 (model +8.9 mV, core -1.6 mV) with the aperture on a 62.5 ps grid and taken at the grid point below it. With a 31 ps grid, the aperture at the centre of its bin and each decision timed at the comparator outputs, it is 0.114 LSB (`signoff sim signoff/gabrine.toml model_match --corner tt`). The model still puts the top taps 5 mV higher than the core and tap 8 5 mV lower.
+- **Decisions that the latch output does not show.** At ss_cold the slice decks read a ±4 mV input against its sign in some cycles right after a run of -50 mV cycles, so the latch output did not move and the decision could not be timed from it (the memory noted under Benches). Decisions are now timed at outp and outn, which rise on every decision, plus the slice's median delay to its latch output, and the regeneration law is fitted only to decisions with the overdrive's sign.
+- **Aperture skew from the tap-dependent release.** The apertures spread over 1.28 to 1.47 ns at tt, against the 10 ps that the plan allowed, because the release follows the tap. At the near-Nyquist tone's 126 mV/ns that is up to 24 mV, about half an LSB, which is the main reason that model_tone reads 23.37 to 23.88 dB at tt against the 24 dB stretch row and 25.8 dB for an ideal 4-bit quantiser. This is a finding about the circuit, not the model, and it is not mended here.
 
 ## Benches
 

@@ -57,11 +57,11 @@ The file is read at time zero from `+params=FILE`. Each line is `key value` or `
 | offset | k | V | transition less tap, input-referred, with the input driven through 10 Ω | offsets |
 | aperture | k | s | time at which the slice reads its input | apertures |
 | release | k | s | precharge release (clkd at vdd/2) | slices |
-| t0, tau, gain | k | s, s, 1 | regeneration law, fitted to the latch output's delay at 4 to 15 mV; gain is the first stage's split at the end of integration over the overdrive, at 4 mV | slices |
+| t0, tau, gain | k | s, s, 1 | regeneration law, fitted to the decision times at 4 to 15 mV where the slice decided with the overdrive's sign; gain is the first stage's split at the end of integration over the overdrive, at 4 mV | slices |
 | input_capacitance | k | F | charge drawn by an input step of 0.1 V or more in reset, over the step | slices |
 | overdrive_m | k | V | table points, m = 1 to 18, rising | slices |
 | edge_charge_m, integrate_charge_m, decide_charge_m, reset_charge_m | k | C | charge in each phase at overdrive_m | slices |
-| decision_time_m | k | s | latch output at vdd/2 at overdrive_m | slices |
+| decision_time_m | k | s | decision at overdrive_m: the first comparator output (outp or outn) at vdd/2, plus the slice's median delay from there to its latch output | slices |
 
 ## Block runs
 
@@ -72,9 +72,9 @@ gabrine/modelbench.py types out every deck into the run's folder ($SIGNOFF_DIR) 
 | ladder | the ladder alone, 190 ns after power-down release | tap |
 | offsets | ladder, clock block and fifteen slices at their own taps, each driven through 10 Ω by its own seven-trial search (1 mV) | offset |
 | apertures | as offsets, each input stepping 5 mV from above to below the slice's transition at a searched time after the edge (seven trials, 31 ps) | aperture |
-| slices | as offsets, each input stepped through ±4 mV to ±700 mV about its transition (levels kept within 0.55 to 1.65 V), one cycle each, with the input current, clkd, fn, fp and q written to a binary raw file | everything else |
+| slices | as offsets, each input stepped through ±4 mV to ±700 mV about its transition (levels kept within 0.55 to 1.65 V), one cycle each, with the input current, clkd, fn, fp, outp, outn and q written to a binary raw file | everything else |
 
-The inputs of the slice decks are driven through 10 Ω, so the offsets are taken before the charge on vin, which the model adds through rsource. model_match also runs the whole core (analog/gabrine_core.spice) with the same corner's cells. Its input steps through a four-trial search (2 mV) at each tap in turn through rsource, and the model never sees it.
+The comparator outputs time every decision, because the latch output moves only when a decision differs from the one before, and near the transition the slices keep some memory of earlier decisions (at ss_cold the slice decks read ±4 mV against its sign in some cycles). The inputs of the slice decks are driven through 10 Ω, so the offsets are taken before the charge on vin, which the model adds through rsource. model_match also runs the whole core (analog/gabrine_core.spice) with the same corner's cells. Its input steps through a four-trial search (2 mV) at each tap in turn through rsource, and the model never sees it.
 
 ## Benches
 
@@ -85,3 +85,24 @@ The inputs of the slice decks are driven through 10 Ω, so the offsets are taken
 | model_linearity | `python3 -m gabrine.modelbench linearity` | ramp from 2 LSB below vrefl to 2 LSB above vrefh, 200 conversions per LSB | dnl_lsb, inl_lsb, missing_codes |
 
 Each is a command bench of signoff/gabrine.toml with cell = gabrine_slice, gabrine_ladder and gabrine_clock, and fails when any simulation, fit or model run fails.
+
+## Figures
+
+All figures are from the model with its parameters taken from the extracted slice and the schematic ladder and clock block, each at the corner and mismatch sample named. "sim" is `signoff sim signoff/gabrine.toml BENCH --corner CORNER [--samples 4]`. CPU times are of one core, ngspice and the model together.
+
+| Bench | Corner, samples | Figure | Row | CPU time a run |
+|---|---|---|---|---|
+| model_match | tt, no mismatch | transition_error_lsb 0.114 LSB, at tap 12 (model +4.1 mV, core -1.6 mV from the tap) | model_agreement, 0.2 LSB, met | 478 s (core 5 to 6 minutes of it) |
+| model_tone | tt, 4 samples | sndr_db 23.37 to 23.88 dB (ENOB 3.59 to 3.67), 49.9 MHz, 1024 points | sndr (stretch), 24 dB, missed | about 200 s |
+| model_linearity | tt, 4 samples | dnl_lsb 0.18 to 0.27 LSB, INL 0.17 to 0.28 LSB, no missing code, resolution 0.005 LSB | model_dnl and model_missing_codes, met | about 220 s |
+
+The transitions of both sides at tt, in mV from each tap (model_match):
+
+| Tap | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Core | 1.0 | -0.1 | 0.7 | -0.4 | -1.6 | -2.7 | -3.8 | -7.0 | -6.2 | -5.3 | -2.4 | -1.6 | 1.3 | 4.1 | 7.0 |
+| Model | -2.9 | -3.1 | -4.4 | -3.6 | -3.4 | -2.4 | -2.4 | -2.1 | -1.6 | 0.4 | 2.6 | 4.1 | 6.1 | 9.1 | 12.1 |
+
+The core's figure is resolved to 2 mV (0.04 LSB), and the solver settings alone move single transitions of the whole core by one 2 mV step. The model_linearity figures at tt come from the code before the decisions were timed at the comparator outputs. model_tone's shortfall is the slices' aperture skew (design notes, real-number model).
+
+The planted fault tests/faults/ladder_unit_width.patch places ladder unit 12 from the 2.85 µm resistor, which makes code 11 about twice as wide, and is aimed at model_dnl.
