@@ -139,7 +139,7 @@ def charge_tables(cycles):
     return tables
 
 
-def slice_params(cycles, vdd, small=0.005, regeneration=(0.003, 0.025)):
+def slice_params(cycles, vdd, small=0.005, regeneration=(0.003, 0.13)):
     """One slice's parameters from its cycles.
 
     The gain is the first stage's split at the end of its integration over the overdrive, at the

@@ -57,7 +57,7 @@ The file is read at time zero from `+params=FILE`. Each line is `key value` or `
 | offset | k | V | transition less tap, input-referred, with the input driven through 10 Ω | offsets |
 | aperture | k | s | time at which the slice reads its input | apertures |
 | release | k | s | precharge release (clkd at vdd/2) | slices |
-| t0, tau, gain | k | s, s, 1 | regeneration law, fitted to the decision times at 4 to 15 mV where the slice decided with the overdrive's sign; gain is the first stage's split at the end of integration over the overdrive, at 4 mV | slices |
+| t0, tau, gain | k | s, s, 1 | regeneration law, fitted to the decision times at 4 to 120 mV where the slice decided with the overdrive's sign; gain is the first stage's split at the end of integration over the overdrive, at 4 mV | slices |
 | input_capacitance | k | F | charge drawn by an input step of 0.1 V or more in reset, over the step | slices |
 | overdrive_m | k | V | table points, m = 1 to 18, rising | slices |
 | edge_charge_m, integrate_charge_m, decide_charge_m, reset_charge_m | k | C | charge in each phase at overdrive_m | slices |
@@ -103,6 +103,6 @@ The transitions of both sides at tt, in mV from each tap (model_match):
 | Core | 1.0 | -0.1 | 0.7 | -0.4 | -1.6 | -2.7 | -3.8 | -7.0 | -6.2 | -5.3 | -2.4 | -1.6 | 1.3 | 4.1 | 7.0 |
 | Model | -2.9 | -3.1 | -4.4 | -3.6 | -3.4 | -2.4 | -2.4 | -2.1 | -1.6 | 0.4 | 2.6 | 4.1 | 6.1 | 9.1 | 12.1 |
 
-The core's figure is resolved to 2 mV (0.04 LSB), and the solver settings alone move single transitions of the whole core by one 2 mV step. The model_linearity figures at tt come from the code before the decisions were timed at the comparator outputs. model_tone's shortfall is the slices' aperture skew (design notes, real-number model).
+The core's figure is resolved to 2 mV (0.04 LSB), and the solver settings alone move single transitions of the whole core by one 2 mV step. The figures at tt come from the code before the decisions were timed at the comparator outputs and before the regeneration law was fitted up to 120 mV, which moves only the time of each decision and not its sign. model_tone's shortfall is the slices' aperture skew (design notes, real-number model).
 
-The planted fault tests/faults/ladder_unit_width.patch places ladder unit 12 from the 2.85 µm resistor, which makes code 11 about twice as wide, and is aimed at model_dnl.
+The planted fault tests/faults/ladder_unit_width.patch places ladder unit 12 from the 2.85 µm resistor, which makes code 11 about twice as wide, and is aimed at model_dnl. On a patched copy of the tree, `signoff sim signoff/gabrine.toml model_linearity --corner tt --samples 2` read dnl_lsb 0.889 LSB at sample 1 (the second sample was stopped to free the machine), against 0.18 to 0.27 LSB without the fault.
