@@ -37,8 +37,8 @@ The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and
 | transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
 | model_agreement | 0.2 LSB | 0.114 LSB (tap 12), model | tt | model_match, sim after the CI run | met |
 | sndr (stretch, model) | 24 dB | 23.37 dB (23.37 to 23.88 dB), model | tt, 4 mismatch samples | model_tone, sim after the CI run | missed, gates nothing |
-| model_dnl (project row) | 0.5 LSB | 0.27 LSB at tt (0.18 to 0.27), model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | see doc/model.md |
-| model_missing_codes (project row) | 0 | 0 at tt, model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | see doc/model.md |
+| model_dnl (project row) | 0.5 LSB | 0.515 LSB at ss_cold, sample 4 (0.12 to 0.43 at the others, 0.18 to 0.27 at tt), model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | pending |
+| model_missing_codes (project row) | 0 | 0, model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | met |
 | logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
 

@@ -95,6 +95,7 @@ All figures are from the model with its parameters taken from the extracted slic
 | model_match | tt, no mismatch | transition_error_lsb 0.114 LSB, at tap 12 (model +4.1 mV, core -1.6 mV from the tap) | model_agreement, 0.2 LSB, met | 478 s (core 5 to 6 minutes of it) |
 | model_tone | tt, 4 samples | sndr_db 23.37 to 23.88 dB (ENOB 3.59 to 3.67), 49.9 MHz, 1024 points | sndr (stretch), 24 dB, missed | about 200 s |
 | model_linearity | tt, 4 samples | dnl_lsb 0.18 to 0.27 LSB, INL 0.17 to 0.28 LSB, no missing code, resolution 0.005 LSB | model_dnl and model_missing_codes, met | about 220 s |
+| model_linearity | ss_cold, 4 samples | dnl_lsb 0.33, 0.43, 0.12 and 0.52 LSB (samples 1 to 4), INL up to 0.45 LSB, no missing code | model_dnl missed at sample 4 (pending), model_missing_codes met | about 205 s |
 
 The transitions of both sides at tt, in mV from each tap (model_match):
 
@@ -103,6 +104,6 @@ The transitions of both sides at tt, in mV from each tap (model_match):
 | Core | 1.0 | -0.1 | 0.7 | -0.4 | -1.6 | -2.7 | -3.8 | -7.0 | -6.2 | -5.3 | -2.4 | -1.6 | 1.3 | 4.1 | 7.0 |
 | Model | -2.9 | -3.1 | -4.4 | -3.6 | -3.4 | -2.4 | -2.4 | -2.1 | -1.6 | 0.4 | 2.6 | 4.1 | 6.1 | 9.1 | 12.1 |
 
-The core's figure is resolved to 2 mV (0.04 LSB), and the solver settings alone move single transitions of the whole core by one 2 mV step. The figures at tt come from the code before the decisions were timed at the comparator outputs and before the regeneration law was fitted up to 120 mV, which moves only the time of each decision and not its sign. model_tone's shortfall is the slices' aperture skew (design notes, real-number model).
+The core's figure is resolved to 2 mV (0.04 LSB), and the solver settings alone move single transitions of the whole core by one 2 mV step. The figures at tt come from the code before the decisions were timed at the comparator outputs and before the regeneration law was fitted up to 120 mV, which moves only the time of each decision and not its sign. model_tone's shortfall is the slices' aperture skew (design notes, real-number model). At ss_cold sample 4 the model reads 0.52 LSB where the transistor ramp read 0.35 LSB. The offsets there come from a search that starts at the tap, and at ss_cold the slices keep up to 25 mV of decision history, so the model's offsets are the likely cause.
 
 The planted fault tests/faults/ladder_unit_width.patch places ladder unit 12 from the 2.85 µm resistor, which makes code 11 about twice as wide, and is aimed at model_dnl. On a patched copy of the tree, `signoff sim signoff/gabrine.toml model_linearity --corner tt --samples 2` read dnl_lsb 0.889 LSB at sample 1 (the second sample was stopped to free the machine), against 0.18 to 0.27 LSB without the fault.
