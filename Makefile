@@ -5,19 +5,22 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 COSIM := build/rtl/gabrine_encoder_cosim.vvp
 REPLAY := build/rtl/gabrine_encoder_replay.vvp
+MODEL := build/model/gabrine_model_bench
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 # benches' post scripts call python3, which must be the project's environment
 RUN := env PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 JOBS ?= 3
 
-.PHONY: all netlist rtl layout flow venv test signoff check demo checks crossings fine-ramp clean
+.PHONY: all netlist rtl model layout flow venv test signoff check demo checks crossings fine-ramp clean
 
-all: netlist rtl layout flow
+all: netlist rtl model layout flow
 
 rtl: $(COSIM) $(REPLAY)
 
 netlist: $(NETLISTS)
+
+model: $(MODEL)
 
 # xschem exits 0 on a missing symbol, so the subckt line is checked too
 build/netlist/%.spice: analog/%.sch
@@ -60,6 +63,14 @@ $(ENCODER_SPICE): flow/run.sh flow/config.mk flow/gabrine_encoder.sdc flow/repor
 	python3 -m gabrine.cellnetlist build/flow/gabrine_encoder_routed.v $(CELLS_SPICE) $@ \
 		--ports clk pd 'therm[0:14]' 'code[0:3]' valid VDD VSS
 
+# the model's benches run this image with their own parameter files
+$(MODEL): model/gabrine_model_bench.sv model/gabrine_model.sv rtl/gabrine_encoder.sv
+	@mkdir -p build/model
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-BLKSEQ -Wno-PROCASSINIT -O2 \
+		--top-module gabrine_model_bench --Mdir build/model/obj -o gabrine_model_bench $^ > build/model/verilator.log 2>&1 \
+		|| { cat build/model/verilator.log; exit 1; }
+	cp build/model/obj/gabrine_model_bench $@
+
 venv: $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
@@ -67,7 +78,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-test: venv rtl
+test: venv rtl model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; a failing one fails the target after the rest have run

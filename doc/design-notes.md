@@ -87,6 +87,16 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Power-down share and the Liberty.** adc_powerdown reads 9.92 µA at ff_hot with the routed encoder against 9.86 µA with the RTL. A scratch copy of the bench that feeds the encoder from a supply of its own gives the encoder 24.6 nA, and the rest of the rise (35 nA) is drawn by the core. Its latch states in power-down were not saved in the run with the RTL (therm14 was high and therm0 and therm7 low in this one), so the cause of that part is open. The encoder alone, with pd high and its inputs all low or all high, leaks 23 and 25 nA. The ff_100C_1v95 Liberty's cell_leakage_power adds up to 2.28 µW, about 1.2 µA, for the same cells, fifty times the transistors' figure. The kit's cell SPICE gives no junction areas, so drain-junction leakage is missing from the simulated figure, though that alone does not explain the gap. The pd_current row holds with 0.08 µA to spare, and a larger encoder leakage would miss it.
 - **Benches slower with the encoder on transistors.** adc_dynamic took 920 s of analysis at tt against 273 s with the RTL, and 1103 s at ss_cold. adc_powerdown at ff_hot took about 240 s against 76 s. adc_dynamic's time-out is now 45 minutes. At ss_cold the routed encoder's pins agreed with the RTL replay on all 64 conversions, as at tt, and kickback read 4.76 mV.
 
+## Real-number model
+
+The notes below compare the model's transitions with the whole core's at tt, no mismatch (model_match, or the same decks and model run by hand on its folder). The core's own transitions were 1.0, -0.1, 0.7, -0.4, -1.6, -2.7, -3.8, -7.0, -6.2, -5.3, -2.4, -1.6, 1.3, 4.1 and 7.0 mV from taps 1 to 15 (2 mV search).
+
+- **The slices' currents add up on the bus.** The input currents of the fifteen independent slices, each measured with its input held through 10 Ω at the overdrive it sees in the core, were summed and passed through 200 Ω and the bus capacitance (45 fF of wire and 15 x 45 fF of inputs). The result followed the core's vin within a few mV at the levels of taps 1, 8 and 15, including the 33 to 49 mV dip 0.5 ns after the pin edge and the 20 mV rise at 2.2 ns at tap 15. A model that sums per-slice charge through the source is therefore sound, and its errors lie in how it places and weighs the charge.
+- **A smooth charge law misses the slices near their own transition.** A tanh law with a linear term, fitted to each phase's charge against overdrive, left errors of 3.7 to 5.3 fC in the integrate phase, because a slice near its threshold draws 10 to 20 fC while it integrates and a far one 2 to 5 fC. The model now holds each phase's charge at the 18 measured overdrives and interpolates. With phase windows that ended at the fn/fp crossing the model's bus came 0.2 to 0.4 ns early against the core, since the compensation returns its charge just after the latch output moves. The decide phase now starts at the measured decision time at each overdrive, and the integrate charge is placed in the stretch before it.
+- **The top slices read their input before the precharge release.** With each slice deciding on the bus averaged from its release (1.53 ns after the pin edge at taps 9 to 15) to the end of its integration, the model put tap 15 at -8.9 mV against the core's +7.0 mV. A search for the time at which a 5 mV step across the transition stops being read (apertures deck) puts the aperture at 1.28 to 1.47 ns at tt, before the release of the top slices, where the pair's drains are still clamped and the bus is still low after the clock-edge dip. With that aperture the model follows the core's sign at every tap. The largest difference was 0.209 LSB at tap 12 (model +8.9 mV, core -1.6 mV) with the aperture on a 62.5 ps grid and taken at the grid point below it. With a 31 ps grid, the aperture at the centre of its bin and each decision timed at the comparator outputs, it is 0.114 LSB (`signoff sim signoff/gabrine.toml model_match --corner tt`). The model still puts the top taps 5 mV higher than the core and tap 8 5 mV lower.
+- **Decisions that the latch output does not show.** At ss_cold the slice decks read a ±4 mV input against its sign in some cycles right after a run of -50 mV cycles, so the latch output did not move and the decision could not be timed from it (the memory noted under Benches). Decisions are now timed at outp and outn, which rise on every decision, plus the slice's median delay to its latch output, and the regeneration law is fitted only to decisions with the overdrive's sign.
+- **Aperture skew from the tap-dependent release.** The apertures spread over 1.28 to 1.47 ns at tt, against the 10 ps that the plan allowed, because the release follows the tap. At the near-Nyquist tone's 126 mV/ns that is up to 24 mV, about half an LSB, which is the main reason that model_tone reads 23.37 to 23.88 dB at tt against the 24 dB stretch row and 25.8 dB for an ideal 4-bit quantiser. This is a finding about the circuit, not the model, and it is not mended here.
+
 ## Benches
 
 - **Ramp that stopped short of code 15 (R14).** The ramp ran from 0.675 to 1.525 V, so where the top transition lay above 1.525 V code 15 never came and code 14 held the rest of the record. The histogram still gave a DNL figure (0.48 LSB at ss_cold, sample 3). The ramp now runs from 0.6 to 1.6 V (2 LSB past each end, 400 conversions at 20 per LSB), a record without code 0 or code 15 gives no DNL and fails, and the resolution of the figure (one conversion per code, 0.05 LSB) is printed beside it as dnl_resolution_lsb. The known-answer test that expected a DNL from a record without code 15 now expects none, for either end code. post's one handler for MeasureError, OSError and ValueError became two, so that a MeasureError still prints the figures measured before it (missing_codes), and every error still fails the post. The ramp was later cut to 12 conversions per LSB inside the range (below).
