@@ -1,7 +1,8 @@
 """Logic bench: the encoder inside the real-number model in Verilator, and the encoder's reset test in Icarus.
 
-Run as `python3 -m gabrine.logic` from the project root. It prints failures and unknown_outputs, and exits
-non-zero when an image is missing, a run fails or a figure can't be read.
+Run as `python3 -m gabrine.logic` from the project root. It remakes the images through `make logic` when a
+source has moved, prints failures and unknown_outputs, and exits non-zero when a build or a run fails or a
+figure can't be read.
 """
 
 import math
@@ -18,6 +19,7 @@ from .model import GLOBAL_KEYS, SLICE_KEYS, SLICES, write_params
 LOGIC_IMAGE = Path("build/logic/obj/Vgabrine_logic_tb")
 RESET_IMAGE = Path("build/logic/gabrine_encoder_reset.vvp")
 TIMEOUT = 120
+BUILD_TIMEOUT = 300
 
 TAP_STEP = 0.05
 VREFL = 0.7
@@ -159,10 +161,22 @@ def run_reset(folder, image=RESET_IMAGE):
     return read_run(text, "unknown_outputs")
 
 
+def build():
+    """Remake the images if a source moved since they were built, so that a stale image is never judged."""
+    try:
+        result = subprocess.run(["make", "--no-print-directory", "logic"], capture_output=True, text=True,
+                                timeout=BUILD_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise LogicError(f"make logic ran past {BUILD_TIMEOUT} s") from error
+    if result.returncode != 0:
+        raise LogicError(f"make logic failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic/run"))
     folder.mkdir(parents=True, exist_ok=True)
     try:
+        build()
         for image in (LOGIC_IMAGE, RESET_IMAGE):
             if not image.is_file():
                 raise LogicError(f"{image} is not built (make logic)")
