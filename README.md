@@ -37,7 +37,7 @@ The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and
 | transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
-| logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
+| logic_failures, logic_unknowns | 0 | 0 mismatches in 998 checks, 0 unknown in 57 reads | four parameter sets, no corner | logic_sim, sim | met |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
 
 ## Use
@@ -62,7 +62,7 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | Folder | Contents |
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
-| rtl/ | The encoder, its d_cosim wrapper and the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup |
+| rtl/ | The encoder, its d_cosim wrapper, the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup, and the encoder's reset test |
 | layout/ | The Magic script that draws gabrine_slice |
 | benches/ | ngspice decks, one per bench, the scripts that type out the regular ones (slice_fixture, adc_transitions), and the configurations of the runs outside CI (checks.toml, fine_ramp.toml) |
 | gabrine/ | Python stimulus, measurements and the benches' post-processing |

@@ -79,7 +79,7 @@ The figures below are for the revised comparator with the drawn slice extracted 
 | transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
-| logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
+| logic_failures, logic_unknowns | 0 | 0 mismatches in 998 checks, 0 unknown in 57 reads | four parameter sets, no corner | logic_sim, sim | met |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 | not built | | logic_flow | pending |
 
 Offset is the sigma over 30 fixed-seed mismatch samples of one slice among fourteen clocked neighbour slices at their own taps, each tap through its ladder Thevenin resistance and capacitor, found by a successive approximation to 4 mV after one cycle at the tap. Its sigma and mean (mV) over the twelve points of the row, from the CI run:
@@ -98,6 +98,8 @@ The transitions of the whole core at taps 1, 2, 8, 14 and 15 lie within 1.6, 4.4
 The converter reads 24.4 dB SNDR from 64 coherent conversions of a full-scale 48.4 MHz tone at tt (20.2 dB at ss_cold, 22.8 dB at ss_hot, 24.4 dB at ff_hot), and leaves 3.7 mV·ns of error on vin 1 to 2 ns after each clock edge at tt (adc_dynamic, CI run, figures sndr_db and vin_error_mv_ns, judged by no row).
 
 Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone, 2.25 mW from vdd and 0.27 mW in the ladder at tt (2.01 mW at ss_cold, 2.11 mW at ss_hot and 3.33 mW at ff_hot). The encoder runs as RTL, so its share is not included. One extracted slice draws 1417 fJ a conversion with its clock pins, 136 fJ of it through the pins (cmp_energy, tt, vin ±25 mV about the 1.1 V tap, `signoff sim benches/checks.toml cmp_energy --corner tt`), against 851 fJ on the schematic before the compensation was resized, and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks).
+
+The logic bench (logic_sim) runs the encoder RTL inside the real-number model in Verilator, with four parameter sets of its own in which the slices decide within 0.7 ns and draw no charge from vin. The first has every transition on its tap. The second moves slices 1, 4, 10 and 15 past a neighbour, which gives single bubbles at both ends of the majority filter and inside it, and the third moves slices 2 and 3, 6 and 7, and 13 and 14, which gives double bubbles. The fourth adds a fixed-seed draw of 30 mV offsets. In each set vin steps every cycle through a level between each pair of neighbouring transitions and one beyond each end, while pd rises in the middle of a conversion and just after capture, pulses for 1 ns and 0.5 ns, and the pin clock stops low and high, inside power-down and while converting. Code and valid are compared 2 ns into every pin-clock period with a reference that the bench computes from the rules above (restart on the third pin edge after release, majority filter and ones count, two cycles of latency, valid on the sixth gated edge), and an output that moves away from a rising pin edge or the rise of pd is a failure too. The reset test runs the encoder alone in Icarus from an unknown state, asserts pd with the clock and data unknown, and reads code and valid twice a cycle through power-down and 24 cycles after release.
 
 The power-down current reaches 9.86 µA at ff_hot, close to its 10 µA limit, and 15 to 93 nA at the other corners (adc_powerdown, CI run, pin clock running). The first cut drew 3.9 µA there. How the present figure splits between the slices, the ladder and the clock block was not measured (the clock block leaks 18.9 nA at ff_hot, chk_clock).
 

@@ -104,3 +104,4 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Solver and encoder settings that leave the codes alone.** `.options klu` left every code of adc_function, adc_wakeup (three inputs) and adc_dynamic unchanged at tt, gave the same delays in cmp_delay to the picosecond, and the same transitions in cmp_offset at all four corners and five taps (no mismatch), at 0.56 to 0.78 of the time. In adc_transitions at tt it moved the transition at tap 15 by one 2 mV step (+3.0 mV without it, +1.0 mV with it), so that bench runs without klu. It moved adc_powerdown's current at tt from 29.8 to 36.1 nA and the kickback of adc_dynamic by 0.1 mV, so adc_powerdown runs without it. adc_function now replays its encoder inputs through the RTL in Icarus like the ramp, and ran at tt in 551 s of analysis with klu against 1950 to 2270 s with d_cosim in the last CI run. adc_powerdown keeps the encoder in d_cosim at every corner.
 - **The sign-off run back inside CI's time.** With adc_function replayed, klu in the slice and converter decks, the five-trial offset search and eight transistors fewer in each extracted slice, the clean-clone `bash .ci/run` of af88b40 took 4749 s on 8 cores, of which the spec check of signoff/gabrine.toml took 4531 s. adc_function took 424 to 495 s a corner, adc_ramp 860 to 1061 s of analysis a run, adc_transitions about 510 s, adc_wakeup 95 to 126 s, and cmp_offset 26 to 47 s a run with the machine full. It is still far over the 30-minute aim.
 - **Power-down current near its limit (open).** The same CI run reads 9.86 µA at ff_hot against 10 µA, where the first cut read 3.9 µA. The split between the slices, the ladder and the clock block was not measured on this design.
+- **Known outputs read as unknown by Icarus.** In Icarus 13, `$isunknown({code, valid})` returned 1 with code at 0000 and valid at 0, so the first reset test counted all 65 reads as unknown. `$isunknown` of one vector alone read correctly. The reset test now reduces the outputs with `^` and compares the result with 1'bx.
