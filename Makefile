@@ -5,18 +5,15 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 COSIM := build/rtl/gabrine_encoder_cosim.vvp
 REPLAY := build/rtl/gabrine_encoder_replay.vvp
-LOGIC := build/logic/obj/Vgabrine_logic_tb
-RESET := build/logic/gabrine_encoder_reset.vvp
-MODEL ?= model/gabrine_model.sv
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 # benches' post scripts call python3, which must be the project's environment
 RUN := env PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 JOBS ?= 3
 
-.PHONY: all netlist rtl logic layout venv test signoff check demo checks crossings fine-ramp clean
+.PHONY: all netlist rtl layout venv test signoff check demo checks crossings fine-ramp clean
 
-all: netlist rtl logic layout
+all: netlist rtl layout
 
 rtl: $(COSIM) $(REPLAY)
 
@@ -41,19 +38,17 @@ build/layout/gabrine_slice.gds: layout/gabrine_slice.tcl
 	@! grep -q '^Error' build/layout/magic.log || { cat build/layout/magic.log; rm -f $@; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no layout"; exit 1; }
 
-$(COSIM): rtl/gabrine_encoder_cosim.sv rtl/gabrine_encoder.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+# logic bench around the model, and the encoder's reset test
+LOGIC := build/logic/obj/Vgabrine_logic_tb
+RESET := build/logic/gabrine_encoder_reset.vvp
+MODEL_SOURCE ?= model/gabrine_model.sv
 
-# the ramp benches' post replays their printed encoder inputs through this image
-$(REPLAY): rtl/gabrine_encoder_replay.sv rtl/gabrine_encoder.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
-
+.PHONY: logic
+all: logic
 logic: $(LOGIC) $(RESET)
 
 # verilator's own make runs on one job, so the build stays in the logic bench's share of the machine
-$(LOGIC): model/gabrine_logic_tb.sv $(MODEL) rtl/gabrine_encoder.sv
+$(LOGIC): model/gabrine_logic_tb.sv $(MODEL_SOURCE) rtl/gabrine_encoder.sv
 	@mkdir -p build/logic
 	verilator --binary --timing -j 1 -Wno-fatal --top-module gabrine_logic_tb \
 		-Mdir build/logic/obj -o Vgabrine_logic_tb $^ > build/logic/verilator.log 2>&1 \
@@ -61,6 +56,15 @@ $(LOGIC): model/gabrine_logic_tb.sv $(MODEL) rtl/gabrine_encoder.sv
 
 $(RESET): rtl/gabrine_encoder_reset_tb.sv rtl/gabrine_encoder.sv
 	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
+
+$(COSIM): rtl/gabrine_encoder_cosim.sv rtl/gabrine_encoder.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# the ramp benches' post replays their printed encoder inputs through this image
+$(REPLAY): rtl/gabrine_encoder_replay.sv rtl/gabrine_encoder.sv
+	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
 venv: $(VENV)/installed
