@@ -41,6 +41,26 @@ build/layout/gabrine_slice.gds: layout/gabrine_slice.tcl
 	@! grep -q '^Error' build/layout/magic.log || { cat build/layout/magic.log; rm -f $@; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no layout"; exit 1; }
 
+# logic bench around the model, and the encoder's reset test
+LOGIC := build/logic/obj/Vgabrine_logic_tb
+RESET := build/logic/gabrine_encoder_reset.vvp
+MODEL_SOURCE ?= model/gabrine_model.sv
+
+.PHONY: logic
+all: logic
+logic: $(LOGIC) $(RESET)
+
+# verilator's own make runs on one job, so the build stays in the logic bench's share of the machine
+$(LOGIC): model/gabrine_logic_tb.sv $(MODEL_SOURCE) rtl/gabrine_encoder.sv
+	@mkdir -p build/logic
+	verilator --binary --timing -j 1 -Wno-fatal --top-module gabrine_logic_tb \
+		-Mdir build/logic/obj -o Vgabrine_logic_tb $^ > build/logic/verilator.log 2>&1 \
+		|| { tail -30 build/logic/verilator.log; exit 1; }
+
+$(RESET): rtl/gabrine_encoder_reset_tb.sv rtl/gabrine_encoder.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
+
 $(COSIM): rtl/gabrine_encoder_cosim.sv rtl/gabrine_encoder.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^

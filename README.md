@@ -39,7 +39,7 @@ The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and
 | sndr (stretch, model) | 24 dB | 23.37 dB (23.37 to 23.88 dB), model | tt, 4 mismatch samples | model_tone, sim after the CI run | missed, gates nothing |
 | model_dnl (project row) | 0.5 LSB | 0.515 LSB at ss_cold, sample 4 (0.12 to 0.43 at the others, 0.18 to 0.27 at tt), model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | pending |
 | model_missing_codes (project row) | 0 | 0, model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | met |
-| logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
+| logic_failures, logic_unknowns | 0 | 0 mismatches in 998 checks, 0 unknown in 57 reads | four parameter sets, no corner | logic_sim, sim | met |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 ns, 0 ns, 0 | 0.487 ns, 0.197 ns, 0 | slow and fast Liberty | logic_flow, `make flow` | met |
 
 ## Use
@@ -65,8 +65,8 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | Folder | Contents |
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
-| model/ | The real-number model of the converter and its Verilator testbench (doc/model.md) |
-| rtl/ | The encoder, its d_cosim wrapper and the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup |
+| model/ | The real-number model of the converter and its Verilator testbenches, the model benches' and the logic bench (doc/model.md) |
+| rtl/ | The encoder, its d_cosim wrapper, the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup, and the encoder's reset test |
 | layout/ | The Magic script that draws gabrine_slice |
 | flow/ | The encoder's OpenROAD configuration, its constraints, the script that runs the flow and the session that reports it |
 | benches/ | ngspice decks, one per bench, the scripts that type out the regular ones (slice_fixture, adc_transitions), and the configurations of the runs outside CI (checks.toml, fine_ramp.toml) |

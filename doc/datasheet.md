@@ -79,7 +79,7 @@ The figures below are for the revised comparator with the drawn slice extracted 
 | transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
 | model_agreement | 0.2 LSB | not built | tt | model_match | pending |
 | sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
-| logic_failures, logic_unknowns | 0 | not built | | logic_sim | pending |
+| logic_failures, logic_unknowns | 0 | 0 mismatches in 998 checks, 0 unknown in 57 reads | four parameter sets, no corner | logic_sim, sim | met |
 | logic_setup_slack, logic_hold_slack, logic_violations | 0 ns, 0 ns, 0 | 0.487 ns, 0.197 ns, 0 | slow and fast Liberty | logic_flow (flow/run.sh) | met |
 
 Offset is the sigma over 30 fixed-seed mismatch samples of one slice among fourteen clocked neighbour slices at their own taps, each tap through its ladder Thevenin resistance and capacitor, found by a successive approximation to 4 mV after one cycle at the tap. Its sigma and mean (mV) over the twelve points of the row, from the CI run:
@@ -122,6 +122,8 @@ The encoder (rtl/gabrine_encoder.sv) goes through the kit's stock OpenROAD flow 
 | Run time | 183 s on 2 cores (flow and report) |
 
 The figures come from `make flow`, the same script that the logic_flow bench runs. The slow path is the ones count, nine full-adder stages from the rising-edge copy of the thermometer code to the code register.
+
+The logic bench (logic_sim) runs the encoder RTL inside the real-number model in Verilator, with four parameter sets of its own in which the slices decide within 0.7 ns and draw no charge from vin. The first has every transition on its tap. The second moves slices 1, 4, 10 and 15 past a neighbour, which gives single bubbles at both ends of the majority filter and inside it, and the third moves slices 2 and 3, 6 and 7, and 13 and 14, which gives double bubbles. The fourth adds a fixed-seed draw of 30 mV offsets. In each set vin steps every cycle through a level between each pair of neighbouring transitions and one beyond each end, while pd rises in the middle of a conversion and just after capture, pulses for 1 ns and 0.5 ns, and the pin clock stops low and high, inside power-down and while converting. Code and valid are compared 2 ns into every pin-clock period with a reference that the bench computes from the rules above (restart on the third pin edge after release, majority filter and ones count, two cycles of latency, valid on the sixth gated edge), and an output that moves away from a rising pin edge or the rise of pd is a failure too. The reset test runs the encoder alone in Icarus from an unknown state, asserts pd with the clock and data unknown, and reads code and valid twice a cycle through power-down and 24 cycles after release.
 
 ## Area
 
