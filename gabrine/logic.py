@@ -42,6 +42,7 @@ GLOBAL_DEFAULTS = {
     "vdd": 1.8,
     "rsource": 200.0,
     "bus_capacitance": 1e-12,
+    "integrate_span": 0.5e-9,
     "decide_span": 0.5e-9,
     "reset_span": 1e-9,
 }

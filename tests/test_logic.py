@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from gabrine import logic
+from gabrine import logic, model
 from gabrine.logic import LogicError
 
 
@@ -65,9 +65,9 @@ def test_single_bubble_case_moves_its_slices_between_neighbours():
 def test_cases_draw_no_charge_from_vin():
     for case in logic.CASES:
         params = case.params()
-        for phase in ("edge", "integrate", "decide", "reset"):
-            for term in ("mid", "step", "slope"):
-                assert params[f"{phase}_{term}"] == [0.0] * 15
+        for phase in model.PHASES:
+            for point in range(1, model.POINTS + 1):
+                assert params[f"{phase}_charge_{point}"] == [0.0] * 15
 
 
 def test_decision_time_follows_the_regeneration_law():
