@@ -52,8 +52,9 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 |---|---|
 | `make demo` | Runs the whole converter on transistors at tt over a staircase of the sixteen code centres and prints the codes read at each level. |
 | `make flow` | Runs the encoder through the stock OpenROAD flow (flow/run.sh, about 3 minutes on 2 cores) into build/flow, prints its slack and violations, and types the routed netlist out as SPICE on the kit's cells for the benches (part of `make all`). |
+| `make model` | Builds the real-number model's bench image (build/model/gabrine_model_bench, Verilator) that the model benches run (part of `make all`, doc/model.md). |
 | `make layout` | Draws the comparator slice in Magic from layout/gabrine_slice.tcl into build/layout/gabrine_slice.gds (part of `make all`). |
-| `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`). |
+| `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`), after building everything with `make -j 4 all venv`. |
 | `make checks` | Runs the block checks behind the datasheet's timing figures (chk_clock and chk_ladder) at the four corners and the slice's energy (cmp_energy) at tt, from benches/checks.toml. Not part of CI, a few minutes. |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the ranges that the corners leave out (doc/crossings.md). Not part of CI, about 40 CPU-minutes. |
 | `make fine-ramp` | Runs the ramp at 100 conversions per LSB at tt and ss_cold over the dnl row's four mismatch samples (benches/fine_ramp.toml). Not part of CI, two to three hours of one core per run on the extracted slice (estimated from adc_ramp's rate), and not yet run on this design. `JOBS=N` sets the parallel runs (3 by default). |
