@@ -14,6 +14,8 @@ export NETLIST=$work/gabrine_encoder_routed.v
 rm -rf "$work/results" "$work/reports" "$work/logs" "$work/objects" "$NETLIST"
 
 start=$(date +%s)
+# a parallel make above hands down its job server, and the flow is not safe under -j
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" GABRINE_ROOT="$root" \
     NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
   tail -30 "$work/flow.log"
