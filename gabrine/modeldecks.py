@@ -33,11 +33,12 @@ PORTS_CLOCK = " ".join([f"clk{k}" for k in range(1, SLICES + 1)] + [f"clkb{k}" f
 TAPS = " ".join(f"tap{k}" for k in range(1, SLICES + 1))
 
 
-def head(title, header, netlist):
+def head(title, header, netlist, *more):
+    includes = "".join(f".include {path}\n" for path in more)
     return f"""{title}
 .include {header}
 .include {netlist}
-
+{includes}
 .param period={{1/fclk}} lsb={{(vrefh-vrefl)/16}}
 
 vsupply vdd 0 {{vdd}}
@@ -216,19 +217,8 @@ def core_deck(header, netlist, core):
     stop = start + SLICES * per_tap + 0.5
     ticks = " ".join(f"{(cycle + 0.25) * 10:.2f}n 0 {(cycle + 0.25) * 10 + 0.1:.2f}n 0"
                      for cycle in range(1, int(stop) + 1))
-    lines = [f"""model transitions: the whole core on transistors, successive approximation at every tap
-.include {header}
-.include {netlist}
-.include {core}
-
-.param period={{1/fclk}} lsb={{(vrefh-vrefl)/16}}
-
-vsupply vdd 0 {{vdd}}
-vrefh_source refh_source 0 {{vrefh}}
-rrefh refh_source vrefh 20
-vrefl_source refl_source 0 {{vrefl}}
-rrefl refl_source vrefl 20
-vclock_source clock_source 0 pulse(0 {{vdd}} {{period/2-50p}} 100p 100p {{period/2-100p}} {{period}})
+    lines = [head("model transitions: the whole core on transistors, successive approximation at every tap",
+                  header, netlist, core) + f"""vclock_source clock_source 0 pulse(0 {{vdd}} {{period/2-50p}} 100p 100p {{period/2-100p}} {{period}})
 rclock clock_source clk 50
 vpd_source pd_source 0 pwl(0 {{vdd}} 11.95n {{vdd}} 12.05n 0)
 rpd pd_source pd 50
