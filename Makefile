@@ -3,7 +3,6 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := gabrine_ladder gabrine_comparator gabrine_srlatch gabrine_clock
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-COSIM := build/rtl/gabrine_encoder_cosim.vvp
 REPLAY := build/rtl/gabrine_encoder_replay.vvp
 MODEL := build/model/gabrine_model_bench
 VENV := .venv
@@ -16,7 +15,7 @@ JOBS ?= 3
 
 all: netlist rtl model layout flow
 
-rtl: $(COSIM) $(REPLAY)
+rtl: $(REPLAY)
 
 netlist: $(NETLISTS)
 
@@ -59,10 +58,6 @@ $(LOGIC): model/gabrine_logic_tb.sv $(MODEL_SOURCE) rtl/gabrine_encoder.sv
 
 $(RESET): rtl/gabrine_encoder_reset_tb.sv rtl/gabrine_encoder.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o $@ $^
-
-$(COSIM): rtl/gabrine_encoder_cosim.sv rtl/gabrine_encoder.sv
-	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
 # the ramp benches' post replays their printed encoder inputs through this image

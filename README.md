@@ -67,7 +67,7 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
 | model/ | The real-number model of the converter and its Verilator testbenches, the model benches' and the logic bench (doc/model.md) |
-| rtl/ | The encoder, its d_cosim wrapper, the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup, and the encoder's reset test |
+| rtl/ | The encoder, the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup, and the encoder's reset test |
 | layout/ | The Magic script that draws gabrine_slice |
 | flow/ | The encoder's OpenROAD configuration, its constraints, the script that runs the flow and the session that reports it |
 | benches/ | ngspice decks, one per bench, the scripts that type out the regular ones (slice_fixture, adc_transitions), and the configurations of the runs outside CI (checks.toml, fine_ramp.toml) |
