@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
      - minor
      - power and pd_current at any corner. The encoder runs as RTL in d_cosim, so the rows judge the analog blocks alone.
      - The encoder goes through the stock OpenROAD flow (flow/run.sh), and its routed netlist runs on the kit's cell transistors in adc_dynamic and adc_powerdown. It adds 0.28 mW at tt and 24.6 nA at ff_hot. The core's estimated flip-flop loads stay beside it (about 0.02 mW).
-     - Rows power and pd_current with the routed encoder (sims at tt and ff_hot, design notes, Encoder).
+     - Rows power and pd_current with the routed encoder (CI).
    * - R10
      - minor
      - A whole sign-off run on 8 cores. The plan already adds up to about 200 CPU-minutes, so a fault aimed at a long bench pushes the run past 35 minutes.
@@ -121,7 +121,7 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
      - serious
      - model_linearity and model_tone. Benches share no results, so each must simulate its own offsets and charge, and taking the charge from whole-core transitions would make model_match compare the model with its own inputs.
      - The offsets come from one deck of fifteen independent slices, the charge each slice draws from a one-slice run, and the model sums the charge through 200 Ω.
-     - Rows model_agreement and the model's linearity rows, once the model is built (pending).
+     - Taken. model_match, model_tone and model_linearity each run the ladder, offset, aperture and slice decks at their own corner and sample before the model, and model_match runs the whole core with a search that the model never sees. Rows model_agreement, sndr, model_dnl, model_dnl_nominal and model_missing_codes (CI).
    * - R22
      - serious
      - power at tt with the study's comparators, which draw 1.1 to 1.2 pJ per slice per conversion with their clock pins, about 1.8 mW for fifteen slices, so the macro reaches 2.4 to 2.7 mW.
@@ -170,8 +170,8 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R31
      - serious
      - model_agreement at tt. The transistors put tap 8 about 9 to 12 mV below its tap with no mismatch, so a model that sets each transition at its tap plus a drawn offset misses them by more than 0.2 LSB.
-     - Open, for the model. The model must carry each slice's systematic shift from the charge on vin, which its plan already asks for (charge per slice through the source and the vin bus).
-     - Row model_agreement (pending until the model is built).
+     - Taken. The model sums each slice's measured phase charge through the source and the vin bus and reads each slice at its own aperture time, so each tap's shift is predicted. At tt the core puts tap 8 at −7.0 mV and the model at −2.1 mV, and the largest difference is 0.114 LSB, at tap 10.
+     - Row model_agreement (CI), which prints each tap's shift on both sides.
    * - R32
      - serious
      - CI's time. With the quoted run times (cmp_offset 65 to 120 s, sixteen ramps of 22 minutes, adc_function 33 to 38 minutes a corner) the sign-off run needs 860 to 1470 CPU-minutes, 107 to 184 minutes on 8 cores.
@@ -180,5 +180,5 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R33
      - minor
      - Logic in the circuit at every corner. After the change only adc_powerdown keeps the encoder in d_cosim, and a thermometer line between levels at the clk_logic fall would be read as a plain code by the replay.
-     - Not taken. The replay takes each line at vdd/2, as the d_cosim bridge does (its low and high thresholds are both vdd/2), so a line between levels resolves the same way in both. adc_powerdown runs the encoder in d_cosim at every corner.
-     - Rows pd_current at every corner (CI), and the replay's known-answer tests (pytest).
+     - Not taken. The replay takes each line at vdd/2, as the d_cosim bridge does (its low and high thresholds are both vdd/2), so a line between levels resolves the same way in both. adc_powerdown and adc_dynamic now run the routed encoder on the kit's cells at every corner, and adc_dynamic counts the conversions where its pins differ from the replay (routed_disagreements).
+     - Rows pd_current and kickback at every corner (CI), and the replay's known-answer tests (pytest).

@@ -19,28 +19,29 @@ The design is described in doc/datasheet.md. The plan's review findings and thei
 
 ## Results
 
-The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and KLayout and LVS-matched, and every converter figure is simulated with the extracted slice in all fifteen places. The converter reads every code of the staircase at the four corners, its DNL stays at 0.35 LSB or under with no missing code, and every transition of adc_transitions lies within 7.8 mV of its tap. It does not yet meet its whole specification: the extracted slice decides in 4.0 ns, the slice at the top tap has an offset sigma of 8.5 mV at ss_cold, and the converter draws 2.79 mW at tt with the routed encoder. Each open row stands with its reason and attempts in signoff/pending, which CI prints. "CI run" below is the clean-clone `bash .ci/run` of commit af88b40, which ended SIGNOFF OPEN for both configurations and took 4749 s on 8 cores. The benches changed after it are adc_transitions, which no longer uses klu and was run again at the four corners, and adc_dynamic and adc_powerdown, which now hold the routed encoder on the kit's cells and were run again at tt and ff_hot. doc/datasheet.md gives more runs behind each figure.
+The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and KLayout and LVS-matched, and every converter figure is simulated with the extracted slice in all fifteen places. The encoder goes through the stock OpenROAD flow with positive slack at the slow and fast corners and no violation, and its routed netlist on the kit's cells runs in the power and power-down benches. A real-number model in Verilator, with its parameters from block runs at each corner, agrees with the transistors' fifteen transitions within 0.114 LSB at tt. The converter reads every code of the staircase at the four corners, its DNL stays at 0.42 LSB or under with no missing code, and it draws 7.10 µA in power-down at ff_hot. It does not yet meet its whole specification: the extracted slice decides in 4.18 ns, the slice at the top tap has an offset sigma of 9.5 mV at ss_cold, the macro draws 2.83 mW at tt, and the model's DNL at ss_cold does not yet follow the transistors. Each open row stands with its reason and attempts in signoff/pending, which CI prints. "CI run" below is the clean-clone `bash .ci/run` of commit 27a42da, which ended SIGNOFF OPEN for both configurations and took 5863 s on 8 cores. The datasheet (doc/datasheet.md) gives the runs behind each figure.
 
-| Row | Limit | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| function_tt: wrong codes, 16-level staircase | 0 | 0 of 96 | tt | adc_function, CI run | met |
-| function | 0 | 0 of 96 | every corner | adc_function, CI run | met |
-| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.35 LSB (histogram 0.27, ±0.08 LSB) | ss_cold, sample 4 (16 runs from 0.19) | adc_ramp, 4 mismatch samples, CI run | met |
-| missing_codes | 0 | 0 | every corner, 4 mismatch samples | adc_ramp, CI run | met |
-| offset_sigma, 0.75 to 1.45 V | 5 mV | 8.47 mV extracted (2.4 to 3.5 mV at the other eleven points) | ss_cold, 1.45 V, 30 samples | cmp_offset, CI run | pending |
-| offset_sigma_stretch (stretch) | 3 mV | 8.47 mV, and 3.28, 3.54 and 2.92 mV at 1.45 V at tt, ss_hot and ff_hot | as above | cmp_offset, CI run | missed, gates nothing |
-| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.02 ns extracted (3.70 ns at ss_hot) | ss_cold | cmp_delay, CI run | pending |
-| kickback, peak on any tap | 12 mV | 4.91 mV | ss_cold (4.06 to 4.91 mV) | adc_dynamic, CI run | met |
-| power, full-scale 48.4 MHz tone | 2 mW | 2.79 mW with the routed encoder (2.52 mW without it) | tt | adc_dynamic, sim at tt | pending |
-| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup, CI run | met |
-| pd_current, clock running | 10 µA | 9.92 µA with the routed encoder (9.86 µA without it) | ff_hot | adc_powerdown, sim at ff_hot | met |
-| transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
-| model_agreement | 0.2 LSB | 0.114 LSB (tap 12), model | tt | model_match, sim after the CI run | met |
-| sndr (stretch, model) | 24 dB | 23.37 dB (23.37 to 23.88 dB), model | tt, 4 mismatch samples | model_tone, sim after the CI run | missed, gates nothing |
-| model_dnl (project row) | 0.5 LSB | 0.515 LSB at ss_cold, sample 4 (0.12 to 0.43 at the others, 0.18 to 0.27 at tt), model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | pending |
-| model_missing_codes (project row) | 0 | 0, model | tt and ss_cold, 4 mismatch samples | model_linearity, sim after the CI run | met |
-| logic_failures, logic_unknowns | 0 | 0 mismatches in 998 checks, 0 unknown in 57 reads | four parameter sets, no corner | logic_sim, sim | met |
-| logic_setup_slack, logic_hold_slack, logic_violations | 0 ns, 0 ns, 0 | 0.487 ns, 0.197 ns, 0 | slow and fast Liberty | logic_flow, `make flow` | met |
+| Row | Limit | Figure | Worst at | Spread | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt, function: wrong codes, 16-level staircase after power-down release | 0 | 0 of 96 | every corner | none | extracted | adc_function, CI run | met |
+| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.42 LSB (histogram 0.34, ±0.08 LSB) | ff_hot, sample 3 | 0.24 to 0.42 LSB over 16 runs | extracted | adc_ramp, 4 mismatch samples a corner, CI run | met |
+| missing_codes | 0 | 0 | every corner | none | extracted | adc_ramp, CI run | met |
+| offset_sigma, 0.75 to 1.45 V | 5 mV | 9.50 mV extracted, 4.45 mV schematic | ss_cold, 1.45 V, 30 samples | 2.8 to 4.2 mV at the other eleven points | extracted and schematic | cmp_offset, CI run; schematic: sim at ss_cold | pending |
+| offset_sigma_stretch (stretch) | 3 mV | 9.50 mV | ss_cold, 1.45 V | as above | extracted | cmp_offset, CI run | missed, gates nothing |
+| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.18 ns extracted, 2.19 ns schematic | ss_cold (3.81 ns extracted at ss_hot) | no mismatch | extracted and schematic | cmp_delay, CI run (both configurations); schematic: sim | pending |
+| kickback, peak on any tap | 12 mV | 4.89 mV | ss_cold | 4.06 to 4.89 mV over the corners | extracted | adc_dynamic, CI run | met |
+| power, full-scale 48.4 MHz tone | 2 mW | 2.83 mW with the routed encoder | tt | 2.26 mW at ss_cold to 3.73 mW at ff_hot (no row) | extracted | adc_dynamic, CI run | pending |
+| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | none | extracted | adc_wakeup, CI run | met |
+| pd_current, clock running | 10 µA | 7.10 µA with the routed encoder | ff_hot | 14 to 90 nA at the other corners | extracted | adc_powerdown, CI run | met |
+| transitions (project row), taps 1, 2, 8, 14 and 15 | 10 mV | 7.76 mV | ff_hot | 6.16 to 7.76 mV over the corners | extracted | adc_transitions, CI run | met |
+| model_agreement | 0.2 LSB | 0.114 LSB, tap 10 | tt | no mismatch | model against extracted | model_match, CI run | met |
+| sndr (stretch) | 24 dB | 23.70 dB | tt, sample 4 | 23.70 to 24.11 dB over 4 samples | model | model_tone, CI run | missed, gates nothing |
+| model_dnl (project row) | 0.5 LSB | 0.55 LSB | ss_cold, sample 3 | 0.16 to 0.55 LSB at ss_cold, 0.17 to 0.29 LSB at tt | model | model_linearity, 4 mismatch samples, CI run | pending |
+| model_dnl_nominal (project row) | 0.5 LSB | 0.044 LSB | tt | no mismatch | model | model_linearity, CI run | met |
+| model_missing_codes (project row) | 0 | 0 | tt and ss_cold | none | model | model_linearity, CI run | met |
+| logic_failures, logic_unknowns | 0 | 0 mismatches in 998 checks, 0 unknown outputs | no corner | none | RTL in the model, RTL | logic_sim, CI run | met |
+| logic_setup_slack, logic_hold_slack | 0 ns | 0.469 ns setup, 0.195 ns hold | slow and fast Liberty | none | routed encoder | logic_flow, CI run | met |
+| logic_violations | 0 | 0 | routed database | none | routed encoder | logic_flow, CI run | met |
 
 ## Use
 
@@ -66,7 +67,7 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | Folder | Contents |
 |---|---|
 | analog/ | Leaf schematics (xschem) with the scripts that type out the regular ones, and the hand-written SPICE above them (gabrine_slice, gabrine_core) |
-| model/ | The real-number model of the converter and its Verilator testbenches, the model benches' and the logic bench (doc/model.md) |
+| model/ | The real-number model of the converter, the testbench that the model benches run and the logic bench, all for Verilator (doc/model.md) |
 | rtl/ | The encoder, the testbench that replays the printed encoder inputs of adc_function, adc_ramp, adc_dynamic and adc_wakeup, and the encoder's reset test |
 | layout/ | The Magic script that draws gabrine_slice |
 | flow/ | The encoder's OpenROAD configuration, its constraints, the script that runs the flow and the session that reports it |

@@ -33,7 +33,7 @@ which runs `signoff sim benches/checks.toml chk_ladder chk_clock cmp_delay adc_t
 | Transition error at tap 14 | adc_transitions | +9.7 mV | +2.7 mV | +4.6 mV | +13.8 mV |
 | Transition error at tap 15 | adc_transitions | +12.5 mV | +5.7 mV | +5.7 mV | +18.5 mV |
 
-The ladder and clock rows come from the first run of `make crossings`, and those blocks have not changed since. The decision delay and transition rows were run again with the compensation at 2/0.5 µm and single-finger resets (commit af88b40) by `signoff sim benches/checks.toml cmp_delay adc_transitions --corner ss_cold_1v98,ff_hot_1v62,ss_hot_rc_low,ff_cold_rc_high`. That adc_transitions still ran with klu, which at tt moved the transition at tap 15 by one 2 mV step, so each of its figures may be off by 2 mV. With the earlier 12 and 8 µm compensation, tap 8 sat 4.4 to 22.0 mV low and tap 15 left its window at the two fast crossings.
+The ladder and clock rows come from the first run of `make crossings`, and those blocks have not changed since. The decision delay and transition rows were run again with the compensation at 2/0.5 µm and single-finger resets (commit af88b40) by `signoff sim benches/checks.toml cmp_delay adc_transitions --corner ss_cold_1v98,ff_hot_1v62,ss_hot_rc_low,ff_cold_rc_high`. That adc_transitions still ran with klu, which at tt moved the transition at tap 15 by one 2 mV step, so each of its figures may be off by 2 mV. With the earlier 12 and 8 µm compensation, tap 8 sat 4.4 to 22.0 mV low and tap 15 left its window at the two fast crossings. The latch's NAND pull-ups were lengthened to 0.18 µm after these runs, which added 0.11 to 0.16 ns to the decision at ss_hot and ss_cold and left the transitions of the whole core at tt unchanged (model_match's core search). The crossings were not run again.
 
 ## What the crossings show
 

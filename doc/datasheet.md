@@ -1,6 +1,6 @@
 # Gabrine datasheet
 
-Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. It is meant for the signal-strength and AGC path of a duty-cycled receiver, where a valid code must be available within ten clock cycles of wake-up. The comparator slice is drawn and extracted, and every converter figure below is simulated with the extracted slice in all fifteen places. The ladder and the clock block are simulated from their schematics with estimated wire loads. The encoder runs as RTL, except in the power and power-down benches, where its routed netlist runs on the kit's cell transistors. The macro as a whole has not been drawn, so its area is an estimate.
+Gabrine is a 4-bit flash ADC that converts 0.7 to 1.5 V at 100 MS/s on SKY130. It is meant for the signal-strength and AGC path of a duty-cycled receiver, where a valid code must be available within ten clock cycles of wake-up. The comparator slice is drawn and extracted, and every converter figure below is simulated with the extracted slice in all fifteen places. The ladder and the clock block are simulated from their schematics with estimated wire loads. The encoder runs as RTL, except in the power and power-down benches, where its routed netlist runs on the kit's cell transistors. A real-number model of the whole converter in Verilator, with parameters taken from block simulations at each corner, carries the records that are too long for transistors. The macro as a whole has not been drawn, so its area is an estimate.
 
 ## Pins
 
@@ -30,6 +30,8 @@ Each comparator samples vin on the rising edge of its clock leaf, which follows 
 
 Only the sampling edge of the comparator clocks is sharp. The reset edges (clk falling, clkb rising) take 240 to 390 ps and arrive 0.88 to 1.40 ns after the falling pin edge, which leaves more than 3.5 ns of reset.
 
+Every slice reads vin at its own aperture time, which follows the precharge release and so the tap. The model's aperture search puts it 1.28 to 1.47 ns after the pin edge at tt, a spread of about 190 ps against the 10 ps that the plan allowed, which is up to 24 mV at the slope of a full-scale tone near Nyquist (Real-number model reference, Block runs, and design notes, Real-number model).
+
 The block figures come from the checking benches below, which are not part of CI. The converter rows that cover the same behaviour (decision_delay, wakeup, first_valid_code) are run in CI. No committed bench measures the precharge release yet, so no figure is given for it.
 
 ### Block checks
@@ -55,51 +57,35 @@ Each figure was run by `make checks` (`signoff sim benches/checks.toml chk_clock
 
 ## Power-down and wake-up
 
-While pd is high the ladder switch in series with unit 8 is open, so taps 1 to 7 rest at vrefl and taps 8 to 15 at vrefh and no reference current flows. The pin clock is blocked at the clock block's first gate, both synchroniser flip-flops are set, the clock gate's latch is cleared, and the encoder's code and valid are cleared. The comparators sit in reset with clk low and clkb high. Nothing toggles, whether the pin clock runs or not.
+While pd is high the ladder switch in series with unit 8 is open, so taps 1 to 7 rest at vrefl and taps 8 to 15 at vrefh and no reference current flows. The pin clock is blocked at the clock block's first gate, both synchroniser flip-flops are set, the clock gate's latch is cleared, and the encoder's code and valid are cleared. The comparators sit in reset with clk low and clkb high, so fn and fp are precharged to vdd and both comparator outputs are low, and each SR latch holds its last decision. Nothing toggles, whether the pin clock runs or not.
 
-When pd falls the ladder switch closes and the synchroniser clears on the second rising pin edge. The gated clock restarts on the third rising pin edge after release, whatever the clock did in power-down, and valid rises on the sixth gated edge (the eighth pin edge) with the code of the conversion taken on the fourth gated edge. The ladder's worst tap settles within 10 mV in 24 ns at ss_hot, well before that conversion.
+What is left is leakage. At ff_hot with the pin clock running it splits as below (the deck of `signoff sim signoff/gabrine.toml adc_powerdown --corner ff_hot`, copied with each block on a supply of its own and run by hand):
 
-## Performance
+| Block | Current at ff_hot |
+|---|---|
+| Fifteen slices | 6.84 µA, about 456 nA each |
+| Ladder switch driver (vdd) | 0.15 µA |
+| Clock block | 0.03 µA |
+| Routed encoder | 0.03 µA |
+| vrefh and vrefl, through the open ladder | 0.03 µA each |
+| Total (pd_current) | 7.10 µA |
 
-The figures below are for the revised comparator with the drawn slice extracted in every place, the ladder and clock block as schematics and the encoder as RTL, or as its routed netlist on the kit's cells in adc_dynamic and adc_powerdown. "CI run" is the clean-clone `bash .ci/run` of commit af88b40 (`signoff run signoff/gabrine.toml`, every row at every corner and sample it asks for, 4749 s on 8 cores), and "sim" is `signoff sim signoff/gabrine.toml BENCH --corner CORNER`. adc_transitions (which no longer uses klu), adc_dynamic and adc_powerdown (which now hold the routed encoder) changed after that run, and their figures come from sims.
+In each slice the current flows through PMOS devices that are off with the whole supply across them: the inverters of fn and fp, the buffer of outp (about 95 nA each at L = 0.15 µm), the pull-up of the release chain (136 nA) and the second-stage tail (30 nA). The latch's NAND pull-ups are 0.18 µm long and leak about 2 nA each. At the other corners the converter draws 44 nA at tt, 90 nA at ss_hot and 14 nA at ss_cold (adc_powerdown, CI run).
 
-| Row | Limit | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| function_tt: wrong codes, 16-level staircase | 0 | 0 of 96 | tt | adc_function, CI run | met |
-| function | 0 | 0 of 96 | every corner | adc_function, CI run | met |
-| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.35 LSB (histogram 0.27, ±0.08 LSB) | ss_cold, sample 4 (16 runs from 0.19) | adc_ramp, 4 mismatch samples, CI run | met |
-| missing_codes | 0 | 0 | every corner, 4 mismatch samples | adc_ramp, CI run | met |
-| offset_sigma, 0.75 to 1.45 V | 5 mV | 8.47 mV extracted (2.4 to 3.5 mV at the other eleven points) | ss_cold, 1.45 V, 30 samples | cmp_offset, CI run | pending |
-| offset_sigma_stretch (stretch) | 3 mV | 8.47 mV, and 3.28, 3.54 and 2.92 mV at 1.45 V at tt, ss_hot and ff_hot | as above | cmp_offset, CI run | missed, gates nothing |
-| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.02 ns extracted (3.70 ns at ss_hot) | ss_cold | cmp_delay, CI run | pending |
-| kickback, peak on any tap | 12 mV | 4.91 mV | ss_cold (4.06 to 4.91 mV) | adc_dynamic, CI run | met |
-| power, full-scale 48.4 MHz tone | 2 mW | 2.79 mW with the routed encoder (2.52 mW without it) | tt | adc_dynamic, sim at tt | pending |
-| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | adc_wakeup, CI run | met |
-| pd_current, clock running | 10 µA | 9.92 µA with the routed encoder (9.86 µA without it) | ff_hot | adc_powerdown, sim at ff_hot | met |
-| transitions (project row) | 10 mV | 7.77 mV | ff_hot (4.35 to 7.77 mV) | adc_transitions without klu, sim at the four corners after the CI run (5.68 to 7.77 mV with klu in the CI run) | met |
-| model_agreement | 0.2 LSB | not built | tt | model_match | pending |
-| sndr (stretch, model) | 24 dB | not built | tt | model_tone | pending |
-| logic_failures, logic_unknowns | 0 | 0 mismatches in 998 checks, 0 unknown in 57 reads | four parameter sets, no corner | logic_sim, sim | met |
-| logic_setup_slack, logic_hold_slack, logic_violations | 0 ns, 0 ns, 0 | 0.487 ns, 0.197 ns, 0 | slow and fast Liberty | logic_flow (flow/run.sh) | met |
+When pd falls the ladder switch closes and the synchroniser clears on the second rising pin edge. The gated clock restarts on the third rising pin edge after release, whatever the clock did in power-down, and valid rises on the sixth gated edge (the eighth pin edge) with the code of the conversion taken on the fourth gated edge. The ladder's worst tap settles within 10 mV in 24 ns at ss_hot, well before that conversion. The first valid code comes 75 ns after release at every corner and DC input, and it is the settled code.
 
-Offset is the sigma over 30 fixed-seed mismatch samples of one slice among fourteen clocked neighbour slices at their own taps, each tap through its ladder Thevenin resistance and capacitor, found by a successive approximation to 4 mV after one cycle at the tap. Its sigma and mean (mV) over the twelve points of the row, from the CI run:
+## Power
 
-| Corner | 0.75 V | 1.1 V | 1.45 V |
-|---|---|---|---|
-| tt | 2.38 (+0.8) | 2.56 (−7.1) | 3.28 (+7.9) |
-| ss_hot | 2.61 (+0.8) | 2.49 (−3.6) | 3.54 (+6.4) |
-| ss_cold | 2.96 (+3.1) | 2.73 (+0.1) | 8.47 (+6.7) |
-| ff_hot | 2.64 (+0.7) | 2.70 (+3.6) | 2.92 (+8.0) |
+Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone at 100 MS/s. At tt the macro draws 2.83 mW, 2.56 mW from vdd and 0.27 mW from the reference pins, with the routed encoder on the kit's cells (adc_dynamic, CI run).
 
-At ss_cold the slice at the top tap keeps a memory of its earlier decisions, so its figure depends on the order of the search's trials (design notes, Benches). On the schematic the same point read 3.45 mV over 20 samples before the compensation was resized (sim, `--schematic`).
+| Block at tt | Power | Run |
+|---|---|---|
+| Ladder, from vrefh and vrefl | 0.27 mW | adc_dynamic, CI run |
+| Encoder, routed | about 0.28 mW | adc_dynamic at tt with and without the routed encoder (sim) |
+| Clock block, of which 0.29 mW in its own drivers and wires | 0.60 mW | chk_clock, tt (`make checks`) |
+| Fifteen slices, the rest | about 1.7 mW | by difference |
 
-The transitions of the whole core at taps 1, 2, 8, 14 and 15 lie within 1.6, 4.4, 7.0, 4.8 and 7.8 mV of their taps over the four corners (`signoff sim signoff/gabrine.toml adc_transitions --corner tt,ss_hot,ss_cold,ff_hot`, without klu, no mismatch). The mean offsets above follow the same pattern, with tap 8 low at tt and the top tap high. The ramp's INL is at most 0.36 LSB (tt, sample 1).
-
-The converter reads 24.4 dB SNDR from 64 coherent conversions of a full-scale 48.4 MHz tone at tt (20.2 dB at ss_cold, 22.8 dB at ss_hot, 24.4 dB at ff_hot), and leaves 3.7 mV·ns of error on vin 1 to 2 ns after each clock edge at tt (adc_dynamic, CI run, figures sndr_db and vin_error_mv_ns, judged by no row).
-
-Power is taken from vdd, vrefh and vrefl together with a full-scale 48.4 MHz tone. At tt the converter draws 2.79 mW with the routed encoder, 2.52 mW from vdd and 0.27 mW in the ladder. The encoder's share is 0.28 mW (2.52 mW without it, same bench and corner), of which 0.13 mW is its clock tree and flip-flops with the thermometer lines still. The other corners (2.01 mW at ss_cold, 2.11 mW at ss_hot and 3.33 mW at ff_hot) are from the CI run without the encoder. One extracted slice draws 1417 fJ a conversion with its clock pins, 136 fJ of it through the pins (cmp_energy, tt, vin ±25 mV about the 1.1 V tap, `signoff sim benches/checks.toml cmp_energy --corner tt`), against 851 fJ on the schematic before the compensation was resized, and the clock block 0.60 mW, of which 0.29 mW goes into its own drivers and wires (chk_clock, tt, make checks).
-
-The power-down current reaches 9.92 µA at ff_hot with the routed encoder, close to its 10 µA limit (adc_powerdown, `signoff sim signoff/gabrine.toml adc_powerdown --corner ff_hot`, pin clock running), and 9.86 µA with the RTL. The encoder itself leaks 24.6 nA there (design notes, Encoder). With the encoder the other corners draw 57 nA at tt, 114 nA at ss_hot and 14 nA at ss_cold (sim at the three corners), against 15 to 93 nA without it (CI run). The first cut drew 3.9 µA there. How the present figure splits between the slices, the ladder and the clock block was not measured (the clock block leaks 18.9 nA at ff_hot, chk_clock).
+One extracted slice draws 1417 fJ a conversion with its clock pins, 136 fJ of it through the pins (cmp_energy, tt, vin ±25 mV about the 1.1 V tap, `signoff sim benches/checks.toml cmp_energy --corner tt`, run before the latch's pull-ups were lengthened), against 851 fJ on the schematic before the compensation was resized. The row's limit of 2 mW is missed and stands in signoff/pending.
 
 ## Encoder
 
@@ -108,46 +94,100 @@ The encoder (rtl/gabrine_encoder.sv) goes through the kit's stock OpenROAD flow 
 | Constraint | Value |
 |---|---|
 | clk_logic (port clk) | 100 MHz |
-| therm[14:0] | settled 2.5 ns after the rising edge at most, taken on the falling edge, driven like inv_1 |
+| therm[14:0] | settled 4.2 ns after the rising edge at most (the drawn slice at 5 mV and ss_cold), taken on the falling edge, driven like inv_1 |
 | code[3:0], valid | 5 ns after the rising edge at most, 10 fF |
 | pd | asynchronous, 5 ns to every reset pin, no removal check |
 
 | Routed encoder | Value |
 |---|---|
-| Worst setup slack | 0.487 ns (slow), 2.401 ns (fast) |
-| Worst hold slack | 0.197 ns (fast), 0.850 ns (slow) |
+| Worst setup slack | 0.469 ns (logic_flow, CI run) |
+| Worst hold slack | 0.195 ns (logic_flow, CI run) |
 | Routing DRC and antenna violations | 0 |
-| Cells | 38 flip-flops, 76 other logic cells, 50 taps, 355 fillers, no decaps |
-| Die, core | 67.8 × 67.8 µm, 63.5 × 62.6 µm, cells 1809 µm² (46% after repair) |
-| Run time | 183 s on 2 cores (flow and report) |
+| Cells | 38 flip-flops, 80 other logic cells (21 of them the flow's port delay buffers), 50 taps, 351 fillers, no decaps |
+| Die, core | 67.8 × 67.8 µm (4594 µm²), core 3971 µm², cells 1851 µm² (47% after repair) |
+| Run time | 159 s on 2 cores (flow and report, `make -j 4 flow`) |
 
-The figures come from `make flow`, the same script that the logic_flow bench runs. The slow path is the ones count, nine full-adder stages from the rising-edge copy of the thermometer code to the code register.
+The slack and violations come from the logic_flow bench in the CI run, the cells, die and run time from `make flow`, which runs the same script. The slow path is the ones count, nine full-adder stages from the rising-edge copy of the thermometer code to the code register.
 
 The logic bench (logic_sim) runs the encoder RTL inside the real-number model in Verilator, with four parameter sets of its own in which the slices decide within 0.7 ns and draw no charge from vin. The first has every transition on its tap. The second moves slices 1, 4, 10 and 15 past a neighbour, which gives single bubbles at both ends of the majority filter and inside it, and the third moves slices 2 and 3, 6 and 7, and 13 and 14, which gives double bubbles. The fourth adds a fixed-seed draw of 30 mV offsets. In each set vin steps every cycle through a level between each pair of neighbouring transitions and one beyond each end, while pd rises in the middle of a conversion and just after capture, pulses for 1 ns and 0.5 ns, and the pin clock stops low and high, inside power-down and while converting. Code and valid are compared 2 ns into every pin-clock period with a reference that the bench computes from the rules above (restart on the third pin edge after release, majority filter and ones count, two cycles of latency, valid on the sixth gated edge), and an output that moves away from a rising pin edge or the rise of pd is a failure too. The reset test runs the encoder alone in Icarus from an unknown state, asserts pd with the clock and data unknown, and reads code and valid twice a cycle through power-down and 24 cycles after release.
 
+## Results
+
+Every row of the specification, with its figure at the worst corner and sample. "CI run" is the clean-clone `bash .ci/run` of commit 27a42da (`signoff run` on both configurations, every row at every corner and sample that it asks for, 5863 s, the spec check of signoff/gabrine.toml 5252 s on 8 cores). A slice row gives the extracted figure beside the schematic one. The source column says whether a figure comes from the transistors with the extracted slice (extracted), from the schematic alone, or from the real-number model.
+
+| Row | Limit | Figure | Worst at | Spread | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt, function: wrong codes, 16-level staircase after power-down release | 0 | 0 of 96 | every corner | none | extracted | adc_function, CI run | met |
+| dnl: largest \|DNL\|, codes 1 to 14, bound | 0.5 LSB | 0.42 LSB (histogram 0.34, ±0.08 LSB) | ff_hot, sample 3 | 0.24 to 0.42 LSB over 16 runs | extracted | adc_ramp, 4 mismatch samples a corner, CI run | met |
+| missing_codes | 0 | 0 | every corner | none | extracted | adc_ramp, CI run | met |
+| offset_sigma, 0.75 to 1.45 V | 5 mV | 9.50 mV extracted, 4.45 mV schematic | ss_cold, 1.45 V, 30 samples | 2.8 to 4.2 mV at the other eleven points | extracted and schematic | cmp_offset, CI run; schematic: sim at ss_cold | pending |
+| offset_sigma_stretch (stretch) | 3 mV | 9.50 mV | ss_cold, 1.45 V | as above | extracted | cmp_offset, CI run | missed, gates nothing |
+| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.18 ns extracted, 2.19 ns schematic | ss_cold (3.81 ns extracted at ss_hot) | no mismatch | extracted and schematic | cmp_delay, CI run (both configurations); schematic: sim | pending |
+| kickback, peak on any tap | 12 mV | 4.89 mV | ss_cold | 4.06 to 4.89 mV over the corners | extracted | adc_dynamic, CI run | met |
+| power, full-scale 48.4 MHz tone | 2 mW | 2.83 mW with the routed encoder | tt | 2.26 mW at ss_cold to 3.73 mW at ff_hot (no row) | extracted | adc_dynamic, CI run | pending |
+| wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | none | extracted | adc_wakeup, CI run | met |
+| pd_current, clock running | 10 µA | 7.10 µA with the routed encoder | ff_hot | 14 to 90 nA at the other corners | extracted | adc_powerdown, CI run | met |
+| transitions (project row), taps 1, 2, 8, 14 and 15 | 10 mV | 7.76 mV | ff_hot | 6.16 to 7.76 mV over the corners | extracted | adc_transitions, CI run | met |
+| model_agreement | 0.2 LSB | 0.114 LSB, tap 10 | tt | no mismatch | model against extracted | model_match, CI run | met |
+| sndr (stretch) | 24 dB | 23.70 dB | tt, sample 4 | 23.70 to 24.11 dB over 4 samples | model | model_tone, CI run | missed, gates nothing |
+| model_dnl (project row) | 0.5 LSB | 0.55 LSB | ss_cold, sample 3 | 0.16 to 0.55 LSB at ss_cold, 0.17 to 0.29 LSB at tt | model | model_linearity, 4 mismatch samples, CI run | pending |
+| model_dnl_nominal (project row) | 0.5 LSB | 0.044 LSB | tt | no mismatch | model | model_linearity, CI run | met |
+| model_missing_codes (project row) | 0 | 0 | tt and ss_cold | none | model | model_linearity, CI run | met |
+| logic_failures, logic_unknowns | 0 | 0 mismatches in 998 checks, 0 unknown outputs | no corner | none | RTL in the model, RTL | logic_sim, CI run | met |
+| logic_setup_slack, logic_hold_slack | 0 ns | 0.469 ns setup, 0.195 ns hold | slow and fast Liberty | none | routed encoder | logic_flow, CI run | met |
+| logic_violations | 0 | 0 | routed database | none | routed encoder | logic_flow, CI run | met |
+
+Offset is the sigma over 30 fixed-seed mismatch samples of one slice among fourteen clocked neighbour slices at their own taps, each tap through its ladder Thevenin resistance and capacitor, found by a successive approximation to 4 mV after one cycle at the tap. Its sigma and mean (mV) over the twelve points of the row, extracted, from the CI run:
+
+| Corner | 0.75 V | 1.1 V | 1.45 V |
+|---|---|---|---|
+| tt | 2.84 (−0.7) | 3.10 (−8.1) | 3.71 (+5.9) |
+| ss_hot | 2.84 (−0.7) | 3.04 (−5.2) | 4.16 (+5.1) |
+| ss_cold | 3.22 (+1.2) | 3.22 (−1.2) | 9.50 (+3.9) |
+| ff_hot | 2.81 (−0.8) | 3.21 (+2.4) | 3.21 (+6.4) |
+
+At ss_cold the slice at the top tap keeps a memory of its earlier decisions, so its figure depends on the order of the search's trials (design notes, Benches). On the schematic the slice reads 3.89, 4.29 and 4.45 mV at ss_cold and 0.75, 1.1 and 1.45 V, with means of −1.5, −2.9 and +12.9 mV (`signoff sim signoff/gabrine.toml cmp_offset --corner ss_cold --at vcm=0.75,1.1,1.45 --samples 30 --schematic`). The other corners were not run on the schematic with this comparator.
+
+The transitions of the whole core at taps 1, 2, 8, 14 and 15 lie within 7.0, 6.2, 7.6 and 7.8 mV of their taps at tt, ss_hot, ss_cold and ff_hot (adc_transitions, CI run, no mismatch), and model_match's search over all fifteen taps at tt puts them between −7.0 mV (tap 8) and +7.0 mV (tap 15) from their taps. The mean offsets above follow the same pattern, with tap 8 low at tt and the top tap high.
+
+The converter on transistors reads 24.4 dB at tt, 20.7 dB at ss_cold, 22.8 dB at ss_hot and 24.4 dB at ff_hot, with the routed encoder's own pins in agreement with the RTL replay in every conversion (routed_disagreements 0) from 64 coherent conversions of a full-scale 48.4 MHz tone (adc_dynamic, CI run, figure sndr_db, judged by no row). The model reads 23.70 to 24.11 dB over the four mismatch samples from 1024 conversions of a 49.9 MHz tone at tt, where the slices' aperture skew costs most of the shortfall from the ideal 25.8 dB.
+
+The model's fifteen transitions lie within 0.114 LSB (5.7 mV) of the whole core's at tt (model_match), and its ramp at 200 conversions per LSB, the full linearity that is too long for transistors in CI, reads 0.17 to 0.29 LSB at tt and 0.16 to 0.55 LSB at ss_cold over the four mismatch samples, with no missing code, and 0.044 LSB at tt without mismatch (model_linearity, CI run). At ss_cold the model's offsets come from a search that starts at the tap while the slices keep decision history there, so its DNL there is not yet a reliable stand-in for the transistors' and the row stands in signoff/pending.
+
+No block contains a feedback amplifier or a self-biased circuit (the ladder is driven from the reference pins and the clock block is static logic), so no stability or start-up row applies.
+
+The planted faults are each caught in the CI run: a ladder switch of the wrong polarity fails pd_current, ladder unit 12 drawn from the 2.85 µm resistor fails model_dnl_nominal (0.88 LSB on the model, `signoff sim` on a patched copy, tt), the cross-coupled control pair wired as diodes in the layout fails LVS, and a wake count compared with N_WAKE instead of N_WAKE − 1 fails logic_failures.
+
 ## Area
 
-The macro has not been drawn. The floorplan estimate is about 0.05 mm²: the slices in one column at a 20 µm pitch, the ladder beside them and about 34,000 µm² of MIM capacitance on the taps (67.5 pF in all).
+The macro has not been drawn. The floorplan estimate is about 0.055 mm²: the slices in one column at a 46 µm pitch (the drawn slice is 24.4 × 45.8 µm, about 690 × 25 µm for fifteen), the ladder beside them and about 34,000 µm² of MIM capacitance over both (67.5 pF in all), and the routed encoder of 67.8 × 67.8 µm (4594 µm²).
 
 One slice (gabrine_comparator with its gabrine_srlatch) is drawn in Magic by layout/gabrine_slice.tcl. Its devices come from the PDK's device generators in five rows: the input pair, the first stage's NMOS devices, its PMOS devices, then the second stage's PMOS and NMOS devices with the latch and the inverters beside them. The input pair is a common-centroid ABBA array of 6/0.5 µm fingers with a gate-tied dummy at each end. The charge-compensation devices on vin sit outside the dummies, each a single finger, those on clkd and fnb at one end and those on pbuf and clk at the other. The contact stripes of the devices are left in local interconnect, and wiring runs from a via at each stripe's end in metal1 to metal2 tracks in the channels between rows, and in metal3 spines between channels, and the nets of each differential pair (fn and fp, the pair drains, outp and outn, the latch nodes) are routed as mirror images about the pair's centre line.
 
 | Drawn slice | Value |
 |---|---|
-| Width × height | 24.37 × 45.78 µm |
-| Area (bounding box) | 1115.7 µm² |
+| Width × height | 24.49 × 46.18 µm |
+| Area (bounding box) | 1130.9 µm² |
 | Transistors in the extracted netlist | 64 |
-| Extracted wiring capacitance, all nets (C only) | 176 fF |
 | DRC (Magic full rules and the PDK's KLayout deck) | 0 errors |
 | LVS (Magic extraction, Netgen) | match, the two end dummies dropped as shorted |
-| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.70 ns at ss_hot, 4.02 ns at ss_cold |
-| Decision delay, same bench, schematic | 2.08 ns at ss_hot, 2.14 ns at ss_cold, before the compensation was resized |
+| Decision delay, 5 mV at the 0.75 V tap, extracted | 3.81 ns at ss_hot, 4.18 ns at ss_cold |
+| Decision delay, same bench, schematic | 2.17 ns at ss_hot, 2.19 ns at ss_cold |
 
-The extracted figures come from `signoff run signoff/gabrine_slice.toml` (drc, lvs, pex and the decision_delay row) in the CI run of af88b40, and the schematic ones from `signoff sim signoff/gabrine.toml cmp_delay --corner ss_hot` and `--corner ss_cold` with `--schematic`, on the cmp_delay bench with fourteen clocked neighbours. Every slice of that bench is the extracted one in the extracted runs. The extracted slice misses the 2.5 ns limit, which stands in signoff/pending. The plot is made by `$PYTHON_EXE doc/slice_plot.py` after `make layout`.
+The extracted figures come from `signoff run signoff/gabrine_slice.toml` (drc, lvs, pex and the decision_delay row) in the CI run, and the schematic ones from `signoff sim signoff/gabrine.toml cmp_delay --corner ss_hot,ss_cold --schematic`, on the cmp_delay bench with fourteen clocked neighbours. The plot is made by `$PYTHON_EXE doc/slice_plot.py` after `make layout`.
 
 ![The drawn slice, with the input pair in the bottom row and the second stage and latch in the top two rows](gabrine_slice.png)
 
 ## Plots
 
-![DNL per code from the slow ramp, first mismatch sample at each corner](dnl.png)
+The plots are made by `python3 -m gabrine.plots build/signoff/gabrine/spec doc` from the CI run's folders. The model's records are made again from the parameter files that its benches left there.
+
+![DNL per code, first mismatch sample, from the transistor ramp at each corner and from the model at tt and ss_cold](dnl.png)
+
+![Offset of the slice at each corner and tap over 30 mismatch samples, extracted](offsets.png)
+
+![Decision time of slice 1 against overdrive from the model's slice deck, with the fitted regeneration law](delay.png)
+
+![Spectrum of the model's output for a full-scale tone near Nyquist at tt](spectrum.png)
 
 ![Code after power-down release at ss_hot for three DC inputs](wakeup.png)

@@ -84,7 +84,8 @@ The revised comparator has a 12/0.5 µm low-Vt pair in two fingers, a tail cut b
 - **Physical cells missing from the flow's netlist.** The stock 6_final.v is written without physical-only cells, so it lacks the 50 taps and 355 fillers. flow/report.tcl writes its own netlist from 6_final.odb with power pins and every placed cell. The stock sky130hd flow places no decap cells, and the kit's tap and filler subcircuits hold no devices, so the leakage in the benches comes from the 114 logic cells.
 - **Encoder power above the plan's share.** The plan gave the logic about 0.2 mW at tt. With the routed encoder adc_dynamic reads 2.79 mW against 2.52 mW with the RTL, so the encoder draws 0.28 mW. The encoder alone with its thermometer lines held still draws 0.13 mW from its clock tree and flip-flops (a scratch deck at tt, clk_logic through 50 Ω with 100 ps edges). The stock flow also puts a sky130_fd_sc_hd__clkdlybuf4s15_1 behind every port (16 inputs, 5 outputs). Its share of the rest was not measured. The power row was already missed and stays in signoff/pending.
 - **Flip-flop loads counted twice.** gabrine_core still carries the estimated loads of the encoder's flip-flops, 68 fF on clk_logic and 2 fF on each thermometer line, beside the routed encoder, which now loads those lines itself. At tt the extra 68 fF costs about 0.02 mW (68 fF × (1.8 V)² × 100 MHz), under 1% of the power figure, and the thermometer lines' share is smaller still. The core is left as it is.
-- **Power-down share and the Liberty.** adc_powerdown reads 9.92 µA at ff_hot with the routed encoder against 9.86 µA with the RTL. A scratch copy of the bench that feeds the encoder from a supply of its own gives the encoder 24.6 nA, and the rest of the rise (35 nA) is drawn by the core. Its latch states in power-down were not saved in the run with the RTL (therm14 was high and therm0 and therm7 low in this one), so the cause of that part is open. The encoder alone, with pd high and its inputs all low or all high, leaks 23 and 25 nA. The ff_100C_1v95 Liberty's cell_leakage_power adds up to 2.28 µW, about 1.2 µA, for the same cells, fifty times the transistors' figure. The kit's cell SPICE gives no junction areas, so drain-junction leakage is missing from the simulated figure, though that alone does not explain the gap. The pd_current row holds with 0.08 µA to spare, and a larger encoder leakage would miss it.
+- **Power-down share and the Liberty.** adc_powerdown reads 9.92 µA at ff_hot with the routed encoder against 9.86 µA with the RTL. A scratch copy of the bench that feeds the encoder from a supply of its own gives the encoder 24.6 nA, and the rest of the rise (35 nA) is drawn by the core. Its latch states in power-down were not saved in the run with the RTL (therm14 was high and therm0 and therm7 low in this one), so the cause of that part is open. The encoder alone, with pd high and its inputs all low or all high, leaks 23 and 25 nA. The ff_100C_1v95 Liberty's cell_leakage_power adds up to 2.28 µW, about 1.2 µA, for the same cells, fifty times the transistors' figure. The kit's cell SPICE gives no junction areas, so drain-junction leakage is missing from the simulated figure, though that alone does not explain the gap. With the RTL and the encoder's 24.6 nA the row held with 0.08 µA to spare, so the latch's NAND pull-ups were lengthened (Revised comparator, minimum-length PMOS), and with them and the routed encoder the row reads 7.10 µA at ff_hot (`signoff sim signoff/gabrine.toml adc_powerdown --corner ff_hot`). The Liberty's 1.2 µA would still fit.
+- **The flow under a parallel make.** In the clean-clone CI run, `make -j 4 all` handed its job server down to the stock flow, which then stopped at floorplan (no rule to make 2_1_floorplan.sdc). flow/run.sh clears MAKEFLAGS before it calls the flow, and `make -j 4 flow` then ran in 159 s.
 - **Benches slower with the encoder on transistors.** adc_dynamic took 920 s of analysis at tt against 273 s with the RTL, and 1103 s at ss_cold. adc_powerdown at ff_hot took about 240 s against 76 s. adc_dynamic's time-out is now 45 minutes. At ss_cold the routed encoder's pins agreed with the RTL replay on all 64 conversions, as at tt, and kickback read 4.76 mV.
 
 ## Real-number model

@@ -88,22 +88,23 @@ Each is a command bench of signoff/gabrine.toml with cell = gabrine_slice, gabri
 
 ## Figures
 
-All figures are from the model with its parameters taken from the extracted slice and the schematic ladder and clock block, each at the corner and mismatch sample named. "sim" is `signoff sim signoff/gabrine.toml BENCH --corner CORNER [--samples 4]`. CPU times are of one core, ngspice and the model together.
+All figures are from the clean-clone CI run of commit 27a42da (`signoff run signoff/gabrine.toml`), with the model's parameters taken from the extracted slice and the schematic ladder and clock block at the corner and mismatch sample named. CPU times are of one core, ngspice and the model together, from earlier sims of the same benches.
 
 | Bench | Corner, samples | Figure | Row | CPU time a run |
 |---|---|---|---|---|
-| model_match | tt, no mismatch | transition_error_lsb 0.114 LSB, at tap 12 (model +4.1 mV, core -1.6 mV from the tap) | model_agreement, 0.2 LSB, met | 478 s (core 5 to 6 minutes of it) |
-| model_tone | tt, 4 samples | sndr_db 23.37 to 23.88 dB (ENOB 3.59 to 3.67), 49.9 MHz, 1024 points | sndr (stretch), 24 dB, missed | about 200 s |
-| model_linearity | tt, 4 samples | dnl_lsb 0.18 to 0.27 LSB, INL 0.17 to 0.28 LSB, no missing code, resolution 0.005 LSB | model_dnl and model_missing_codes, met | about 220 s |
-| model_linearity | ss_cold, 4 samples | dnl_lsb 0.33, 0.43, 0.12 and 0.52 LSB (samples 1 to 4), INL up to 0.45 LSB, no missing code | model_dnl missed at sample 4 (pending), model_missing_codes met | about 205 s |
+| model_match | tt, no mismatch | transition_error_lsb 0.114 LSB, at tap 10 (model +0.4 mV, core −5.3 mV from the tap) | model_agreement, 0.2 LSB, met | about 480 s (the core about 5.7 minutes of it, beside the block decks) |
+| model_tone | tt, 4 samples | sndr_db 23.70 to 24.11 dB, 49.9 MHz, 1024 points | sndr (stretch), 24 dB, missed at three samples | about 200 s |
+| model_linearity | tt, no mismatch | dnl_lsb 0.044 LSB, no missing code | model_dnl_nominal, met | about 210 s |
+| model_linearity | tt, 4 samples | dnl_lsb 0.23, 0.17, 0.29 and 0.22 LSB (samples 1 to 4), no missing code, resolution 0.005 LSB | model_dnl and model_missing_codes, met | about 220 s |
+| model_linearity | ss_cold, 4 samples | dnl_lsb 0.52, 0.16, 0.55 and 0.35 LSB (samples 1 to 4), no missing code | model_dnl missed at samples 1 and 3 (pending), model_missing_codes met | about 205 s |
 
 The transitions of both sides at tt, in mV from each tap (model_match):
 
 | Tap | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Core | 1.0 | -0.1 | 0.7 | -0.4 | -1.6 | -2.7 | -3.8 | -7.0 | -6.2 | -5.3 | -2.4 | -1.6 | 1.3 | 4.1 | 7.0 |
-| Model | -2.9 | -3.1 | -4.4 | -3.6 | -3.4 | -2.4 | -2.4 | -2.1 | -1.6 | 0.4 | 2.6 | 4.1 | 6.1 | 9.1 | 12.1 |
+| Core | 1.0 | −0.1 | 0.7 | −0.4 | −1.6 | −2.7 | −3.8 | −7.0 | −6.2 | −5.3 | −2.4 | 0.4 | 1.3 | 4.1 | 7.0 |
+| Model | −2.9 | −3.1 | −4.4 | −3.6 | −3.6 | −3.1 | −2.4 | −2.1 | −1.6 | 0.4 | 2.6 | 4.1 | 6.1 | 8.9 | 11.6 |
 
-The core's figure is resolved to 2 mV (0.04 LSB), and the solver settings alone move single transitions of the whole core by one 2 mV step. The figures at tt come from the code before the decisions were timed at the comparator outputs and before the regeneration law was fitted up to 120 mV, which moves only the time of each decision and not its sign. model_tone's shortfall is the slices' aperture skew (design notes, real-number model). At ss_cold sample 4 the model reads 0.52 LSB where the transistor ramp read 0.35 LSB. The offsets there come from a search that starts at the tap, and at ss_cold the slices keep up to 25 mV of decision history, so the model's offsets are the likely cause.
+The core's figure is resolved to 2 mV (0.04 LSB), and the solver settings alone move single transitions of the whole core by one 2 mV step. model_tone's shortfall is the slices' aperture skew (design notes, real-number model). At ss_cold the model reads 0.52 and 0.55 LSB at samples 1 and 3 where the transistor ramp reads 0.24 and 0.42 LSB (adc_ramp, same run). The offsets there come from a search that starts at the tap, and at ss_cold the slices keep up to 25 mV of decision history, so the model's offsets are the likely cause.
 
-The planted fault tests/faults/ladder_unit_width.patch places ladder unit 12 from the 2.85 µm resistor, which makes code 11 about twice as wide, and is aimed at model_dnl. On a patched copy of the tree, `signoff sim signoff/gabrine.toml model_linearity --corner tt --samples 2` read dnl_lsb 0.889 LSB at sample 1 (the second sample was stopped to free the machine), against 0.18 to 0.27 LSB without the fault.
+The planted fault tests/faults/ladder_unit_width.patch places ladder unit 12 from the 2.85 µm resistor, which makes code 11 about twice as wide, and is aimed at model_dnl_nominal. On a patched copy of the tree, `signoff sim signoff/gabrine.toml model_linearity --corner tt` read 0.875 LSB without mismatch, against 0.044 LSB without the fault, and the CI run caught it.
