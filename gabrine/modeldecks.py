@@ -90,6 +90,17 @@ def kept_sum(name, span, bits, window=None):
     return f"bkept_{name} kept_{name} 0 v={{{terms}}}"
 
 
+def driven_slice(k, level, expression):
+    """Slice k driven through DRIVE_OHMS from a level with a 50 ps edge, its output loaded as in the core."""
+    return [f"b{level}_{k} {level}_{k} 0 v={{{expression}}}",
+            f"r{level}_{k} {level}_{k} edge_{k} 1k",
+            f"c{level}_{k} edge_{k} 0 50f",
+            f"e{level}_{k} source_{k} 0 edge_{k} 0 1",
+            f"rdrive_{k} source_{k} vin{k} {DRIVE_OHMS}",
+            f"xslice{k} vin{k} tap{k} clk{k} clkb{k} q{k} vdd 0 gabrine_slice",
+            f"cq{k} q{k} 0 9.5f"]
+
+
 def offset_deck(header, netlist):
     """Fifteen slices at their own ladder taps, each with its own input and its own search.
 
@@ -111,15 +122,10 @@ def offset_deck(header, netlist):
         lines += [f"* slice {k}",
                   f"bkeep_{k} keep_{k} 0 v={{1 - v(q{k})/vdd}}"]
         lines += sample_switches(k, f"keep_{k}", bits, settle)
-        lines += [kept_sum(k, span, bits),
-                  f"bstair_{k} stair_{k} 0 v={{cycle(time) < {settle} ? {centre} : {centre} - {span} + v(kept_{k}) + weight(trial(time))}}",
-                  f"rstair_{k} stair_{k} edge_{k} 1k",
-                  f"cstair_{k} edge_{k} 0 50f",
-                  f"estair_{k} source_{k} 0 edge_{k} 0 1",
-                  f"rdrive_{k} source_{k} vin{k} {DRIVE_OHMS}",
-                  f"xslice{k} vin{k} tap{k} clk{k} clkb{k} q{k} vdd 0 gabrine_slice",
-                  f"cq{k} q{k} 0 9.5f",
-                  f"bguard_{k} guard_{k} 0 v={{time > {stop - 0.5}*period && v(kept_{k}) > {0.6 * finest:.9g} "
+        lines += [kept_sum(k, span, bits)]
+        lines += driven_slice(k, "stair", f"cycle(time) < {settle} ? {centre} : "
+                                          f"{centre} - {span} + v(kept_{k}) + weight(trial(time))")
+        lines += [f"bguard_{k} guard_{k} 0 v={{time > {stop - 0.5}*period && v(kept_{k}) > {0.6 * finest:.9g} "
                   f"&& v(kept_{k}) < {(2 ** bits - 1.6) * finest:.9g} ? 1 : 0}}", ""]
         saves += [f"v(q{k})", f"v(kept_{k})", f"v(guard_{k})"]
     lines += [".options klu", ".save " + " ".join(saves), f".tran 100p {{{stop}*period}} 0 500p", ""]
@@ -155,15 +161,10 @@ def aperture_deck(header, netlist, centres):
         lines += [f"* slice {k}",
                   f"bkeep_{k} keep_{k} 0 v={{1 - v(q{k})/vdd}}"]
         lines += sample_switches(k, f"keep_{k}", bits, settle)
-        lines += [kept_sum(k, span, bits),
-                  f"bstep_{k} step_{k} 0 v={{cycle(time) < {settle} ? {centre} : "
-                  f"(since(time) < v(kept_{k}) + weight(trial(time)) ? {centre} + {APERTURE_STEP} : {centre} - {APERTURE_STEP})}}",
-                  f"rstep_{k} step_{k} edge_{k} 1k",
-                  f"cstep_{k} edge_{k} 0 50f",
-                  f"estep_{k} source_{k} 0 edge_{k} 0 1",
-                  f"rdrive_{k} source_{k} vin{k} {DRIVE_OHMS}",
-                  f"xslice{k} vin{k} tap{k} clk{k} clkb{k} q{k} vdd 0 gabrine_slice",
-                  f"cq{k} q{k} 0 9.5f", ""]
+        lines += [kept_sum(k, span, bits)]
+        lines += driven_slice(k, "step", f"cycle(time) < {settle} ? {centre} : (since(time) < v(kept_{k}) + "
+                                         f"weight(trial(time)) ? {centre} + {APERTURE_STEP} : {centre} - {APERTURE_STEP})")
+        lines += [""]
         saves += [f"v(kept_{k})"]
     lines += [".options klu", ".save " + " ".join(saves), f".tran 100p {{{stop}*period}} 0 500p", ""]
     for k in range(1, SLICES + 1):
