@@ -35,7 +35,7 @@ The plan was reviewed before any circuit existed, by reading and hand arithmetic
    * - R5
      - serious
      - ss_hot, mid-scale input, pin clock stopped during power-down. The synchroniser never saw pd, the first edge after release is already gated, and valid rises on a conversion taken with the middle taps still 30 to 40 mV high.
-     - pd sets the synchroniser asynchronously, so the gated clock always restarts on the third pin edge after release. pd must be high at power-up.
+     - pd sets the synchroniser asynchronously, so the gated clock restarts on the third pin edge after release, or on the fourth when the release falls just before an edge. pd must be high at power-up.
      - adc_wakeup stops the pin clock inside the power-down pulse (rows wakeup, wakeup_span, first_valid_code, CI).
    * - R6
      - serious

@@ -72,7 +72,7 @@ What is left is leakage. At ff_hot with the pin clock running it splits as below
 
 In each slice the current flows through PMOS devices that are off with the whole supply across them: the inverters of fn and fp, the buffer of outp (about 95 nA each at L = 0.15 µm), the pull-up of the release chain (136 nA) and the second-stage tail (30 nA). The latch's NAND pull-ups are 0.18 µm long and leak about 2 nA each. At the other corners the converter draws 44 nA at tt, 90 nA at ss_hot and 14 nA at ss_cold (adc_powerdown, CI run).
 
-When pd falls the ladder switch closes and the synchroniser clears on the second rising pin edge. The gated clock restarts on the third rising pin edge after release, whatever the clock did in power-down, and valid rises on the sixth gated edge (the eighth pin edge) with the code of the conversion taken on the fourth gated edge. The ladder's worst tap settles within 10 mV in 24 ns at ss_hot, well before that conversion. The first valid code comes 75 ns after release at every corner and DC input, and it is the settled code.
+When pd falls the ladder switch closes and the synchroniser clears on the second rising pin edge. The gated clock restarts on the third rising pin edge after release, whatever the clock did in power-down, and valid rises on the sixth gated edge (the eighth pin edge) with the code of the conversion taken on the fourth gated edge. A release just before a rising pin edge may not be seen on that edge, and the restart, valid and the first valid code then come one pin edge later. The ladder's worst tap settles within 10 mV in 24 ns at ss_hot, well before that conversion. The first valid code comes 75 ns after release at every corner and DC input, and it is the settled code.
 
 ## Power
 
