@@ -19,7 +19,7 @@ The design is described in doc/datasheet.md. The plan's review findings and thei
 
 ## Results
 
-The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and KLayout and LVS-matched, and every converter figure is simulated with the extracted slice in all fifteen places. The encoder goes through the stock OpenROAD flow with positive slack at the slow and fast corners and no violation, and its routed netlist on the kit's cells runs in the power and power-down benches. A real-number model in Verilator, with its parameters from block runs at each corner, agrees with the transistors' fifteen transitions within 0.114 LSB at tt. The converter reads every code of the staircase at the four corners, its DNL stays at 0.42 LSB or under with no missing code, and it draws 7.10 µA in power-down at ff_hot. It does not yet meet its whole specification: the extracted slice decides in 4.18 ns, the slice at the top tap has an offset sigma of 9.5 mV at ss_cold, the macro draws 2.83 mW at tt, and the model's DNL at ss_cold does not yet follow the transistors. Each open row stands with its reason and attempts in signoff/pending, which CI prints. "CI run" below is the clean-clone `bash .ci/run` of commit 27a42da, which ended SIGNOFF OPEN for both configurations and took 5863 s on 8 cores. The datasheet (doc/datasheet.md) gives the runs behind each figure.
+The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and KLayout and LVS-matched, and every converter figure is simulated with the extracted slice in all fifteen places. The encoder goes through the stock OpenROAD flow with positive slack at the slow and fast corners and no violation, and its routed netlist on the kit's cells runs in the power and power-down benches. A real-number model in Verilator, with its parameters from block runs at each corner, agrees with the transistors' fifteen transitions within 0.114 LSB at tt. The converter reads every code of the staircase at the four corners, its DNL stays at 0.42 LSB or under with no missing code, and it draws 7.10 µA in power-down at ff_hot. It does not yet meet its whole specification: the extracted slice decides in 4.18 ns, the slice at the top tap has an offset sigma of 9.5 mV at ss_cold, the macro draws 2.83 mW at tt, and the model's DNL at ss_cold does not yet follow the transistors. The decision_delay row is judged on a low-tap cell (gabrine_slice_low) and the power row on a bench of its own (adc_power), and neither is built yet, so both rows have no figure. Each open row stands with its reason and attempts in signoff/pending, which CI prints. "CI run" below is the clean-clone `bash .ci/run` of commit 27a42da, which ended SIGNOFF OPEN for both configurations and took 5863 s on 8 cores. The datasheet (doc/datasheet.md) gives the runs behind each figure.
 
 | Row | Limit | Figure | Worst at | Spread | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The comparator slice is drawn (layout/gabrine_slice.tcl), DRC-clean in Magic and
 | missing_codes | 0 | 0 | every corner | none | extracted | adc_ramp, CI run | met |
 | offset_sigma, 0.75 to 1.45 V | 5 mV | 9.50 mV extracted, 4.45 mV schematic | ss_cold, 1.45 V, 30 samples | 2.8 to 4.2 mV at the other eleven points | extracted and schematic | cmp_offset, CI run; schematic: sim at ss_cold | pending |
 | offset_sigma_stretch (stretch) | 3 mV | 9.50 mV | ss_cold, 1.45 V | as above | extracted | cmp_offset, CI run | missed, gates nothing |
-| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.18 ns extracted, 2.19 ns schematic | ss_cold (3.81 ns extracted at ss_hot) | no mismatch | extracted and schematic | cmp_delay, CI run (both configurations); schematic: sim | pending |
+| decision_delay, 5 mV at the 0.75 V tap, judged on the low-tap cell gabrine_slice_low | 2.5 ns | none, because gabrine_slice_low is not built; on gabrine_slice 4.18 ns extracted, 2.19 ns schematic | ss_cold (3.81 ns extracted at ss_hot) | no mismatch | extracted and schematic | cmp_delay, CI run (both configurations); schematic: sim | pending |
 | kickback, peak on any tap | 12 mV | 4.89 mV | ss_cold | 4.06 to 4.89 mV over the corners | extracted | adc_dynamic, CI run | met |
-| power, full-scale 48.4 MHz tone | 2 mW | 2.83 mW with the routed encoder | tt | 2.26 mW at ss_cold to 3.73 mW at ff_hot (no row) | extracted | adc_dynamic, CI run | pending |
+| power, full-scale 48.4 MHz tone, judged on bench adc_power | 2 mW | none, because adc_power is not built; 2.83 mW with the routed encoder in adc_dynamic | tt | 2.26 mW at ss_cold to 3.73 mW at ff_hot (no row) | extracted | adc_dynamic, CI run | pending |
 | wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | none | extracted | adc_wakeup, CI run | met |
 | pd_current, clock running | 10 µA | 7.10 µA with the routed encoder | ff_hot | 14 to 90 nA at the other corners | extracted | adc_powerdown, CI run | met |
 | transitions (project row), taps 1, 2, 8, 14 and 15 | 10 mV | 7.76 mV | ff_hot | 6.16 to 7.76 mV over the corners | extracted | adc_transitions, CI run | met |

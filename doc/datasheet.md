@@ -122,9 +122,9 @@ Every row of the specification, with its figure at the worst corner and sample. 
 | missing_codes | 0 | 0 | every corner | none | extracted | adc_ramp, CI run | met |
 | offset_sigma, 0.75 to 1.45 V | 5 mV | 9.50 mV extracted, 4.45 mV schematic | ss_cold, 1.45 V, 30 samples | 2.8 to 4.2 mV at the other eleven points | extracted and schematic | cmp_offset, CI run; schematic: sim at ss_cold | pending |
 | offset_sigma_stretch (stretch) | 3 mV | 9.50 mV | ss_cold, 1.45 V | as above | extracted | cmp_offset, CI run | missed, gates nothing |
-| decision_delay, 5 mV at the 0.75 V tap | 2.5 ns | 4.18 ns extracted, 2.19 ns schematic | ss_cold (3.81 ns extracted at ss_hot) | no mismatch | extracted and schematic | cmp_delay, CI run (both configurations); schematic: sim | pending |
+| decision_delay, 5 mV at the 0.75 V tap, judged on the low-tap cell gabrine_slice_low | 2.5 ns | none, because gabrine_slice_low is not built; on gabrine_slice 4.18 ns extracted, 2.19 ns schematic | ss_cold (3.81 ns extracted at ss_hot) | no mismatch | extracted and schematic | cmp_delay, CI run (both configurations); schematic: sim | pending |
 | kickback, peak on any tap | 12 mV | 4.89 mV | ss_cold | 4.06 to 4.89 mV over the corners | extracted | adc_dynamic, CI run | met |
-| power, full-scale 48.4 MHz tone | 2 mW | 2.83 mW with the routed encoder | tt | 2.26 mW at ss_cold to 3.73 mW at ff_hot (no row) | extracted | adc_dynamic, CI run | pending |
+| power, full-scale 48.4 MHz tone, judged on bench adc_power | 2 mW | none, because adc_power is not built; 2.83 mW with the routed encoder in adc_dynamic | tt | 2.26 mW at ss_cold to 3.73 mW at ff_hot (no row) | extracted | adc_dynamic, CI run | pending |
 | wakeup, wakeup_span, first_valid_code | 100 ns, 1 LSB | 75 ns, 0 LSB | every corner, vin 0.925, 1.1 and 1.325 V | none | extracted | adc_wakeup, CI run | met |
 | pd_current, clock running | 10 µA | 7.10 µA with the routed encoder | ff_hot | 14 to 90 nA at the other corners | extracted | adc_powerdown, CI run | met |
 | transitions (project row), taps 1, 2, 8, 14 and 15 | 10 mV | 7.76 mV | ff_hot | 6.16 to 7.76 mV over the corners | extracted | adc_transitions, CI run | met |
