@@ -98,10 +98,16 @@ test: venv rtl model
 
 # every configuration in signoff/, whole; a failing one fails the target after the rest have run
 signoff: all venv
-	@status=0; for config in signoff/*.toml; do \
+	@status=0; configs=; \
+	$(PYTHON) -m gabrine.cputime watch build/signoff build/cputime.tsv & meter=$$!; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		$(RUN) signoff run $$config || status=1; \
+		configs="$$configs $$(basename $$config .toml)"; \
 	done; \
+	kill -TERM $$meter; wait $$meter || status=1; \
+	$(PYTHON) -m gabrine.cputime report build/cputime.tsv build/signoff $$configs || status=1; \
+	times > build/times.txt; echo "CPU of every process of this target, user and system: $$(tail -n 1 build/times.txt)"; \
 	echo "signoff/pending:"; sed 's/^/  /' signoff/pending; \
 	exit $$status
 

@@ -55,7 +55,7 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | `make flow` | Runs the encoder through the stock OpenROAD flow (flow/run.sh, about 3 minutes on 2 cores) into build/flow, prints its slack and violations, and types the routed netlist out as SPICE on the kit's cells for the benches (part of `make all`). |
 | `make model` | Builds the real-number model's bench image (build/model/gabrine_model_bench, Verilator) that the model benches run (part of `make all`, doc/model.md). |
 | `make layout` | Draws the comparator slice in Magic from layout/gabrine_slice.tcl into build/layout/gabrine_slice.gds (part of `make all`). |
-| `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`), after building everything with `make -j 4 all venv`. |
+| `make check` | Runs the known-answer tests (pytest), then `signoff run` on every configuration in signoff/, then prints the CPU-seconds of each bench and their sum (gabrine/cputime.py, which reads them from /proc while the runs go) and signoff/pending. It fails on SIGNOFF FAIL. This is what CI runs (`bash .ci/run`), after building everything with `make -j 4 all venv`. |
 | `make checks` | Runs the block checks behind the datasheet's timing figures (chk_clock and chk_ladder) at the four corners and the slice's energy (cmp_energy) at tt, from benches/checks.toml. Not part of CI, a few minutes. |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the ranges that the corners leave out (doc/crossings.md). Not part of CI, about 40 CPU-minutes. |
 | `make fine-ramp` | Runs the ramp at 100 conversions per LSB at tt and ss_cold over the dnl row's four mismatch samples (benches/fine_ramp.toml). Not part of CI, two to three hours of one core per run on the extracted slice (estimated from adc_ramp's rate), and not yet run on this design. `JOBS=N` sets the parallel runs (3 by default). |
@@ -72,7 +72,7 @@ On a fresh machine of this kind, each of these commands does all of its own set-
 | layout/ | The Magic script that draws gabrine_slice |
 | flow/ | The encoder's OpenROAD configuration, its constraints, the script that runs the flow and the session that reports it |
 | benches/ | ngspice decks, one per bench, the scripts that type out the regular ones (slice_fixture, adc_transitions), and the configurations of the runs outside CI (checks.toml, fine_ramp.toml) |
-| gabrine/ | Python stimulus, measurements, the benches' post-processing and the routed encoder's SPICE writer |
+| gabrine/ | Python stimulus, measurements, the benches' post-processing, the routed encoder's SPICE writer and the sign-off runs' CPU meter |
 | tests/ | pytest known-answer tests, with cases/ and faults/ |
 | signoff/ | The sign-off configurations (the converter, and the drawn slice of kind analog), the copy of the locked limits and the pending list |
 | doc/ | Datasheet, model reference, crossings, design review table, design notes, the slice's layout plot and the script that draws it |
