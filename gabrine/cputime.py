@@ -68,7 +68,6 @@ def watch(out, record):
     folders = {}
     seen = {}
     ticks = {}
-    written = time.monotonic()
     while not stopping:
         for name in os.listdir("/proc"):
             if not name.isdigit():
@@ -86,9 +85,6 @@ def watch(out, record):
                 seen[key] = process_place(name, folders[key], out)
             if seen[key] is not None:
                 ticks[key] = used
-        if time.monotonic() - written > 30:
-            write(record, seen, ticks)
-            written = time.monotonic()
         time.sleep(INTERVAL)
     write(record, seen, ticks)
 

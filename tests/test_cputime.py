@@ -1,4 +1,3 @@
-import os
 import signal
 import subprocess
 import sys
@@ -91,4 +90,3 @@ def test_watch_measures_a_busy_process(tmp_path):
     assert 1.4 < totals[("gabrine", "spec", "busy")] <= 2.2
     assert runs[("gabrine", "spec", "busy")] == 1
     assert list(totals) == [("gabrine", "spec", "busy")]
-    assert os.path.isfile(record)
